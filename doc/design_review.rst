@@ -1,0 +1,209 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst      Review findings and the tests that cover them
+.. ---------------------------------------------------------------------------
+
+=============
+Design Review
+=============
+
+1 Findings of the plan review
+=============================
+
+The plan of the front-end path was reviewed before any cell was built, and
+the findings R1 to R17 below came out of that review. Each row gives the
+case that fails, its severity, the fix taken into the plan, and the test or
+run that covers it. Where that test does not exist yet, the row names the
+step of the plan that adds it, and the item stands in ``signoff/pending``
+until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The current-reuse stack of Form B needs a pfet gate below VSS
+       (about -0.1 V at -40 °C) and leaves no headroom at 1.8 V.
+     - Blocking
+     - Form B is dropped. The stage is a pfet pair with each body on its
+       own source, and every gate must stay 0.2 V above VSS at 1.8 V.
+     - Not yet. Sizing checks of gate levels and Vds - Vdsat (step 2),
+       gm bench figure vds_margin_mv (step 4), crossing study (step 9).
+   * - R2
+     - With both bodies on the tail node, gmb pulls Gm 15 % under the
+       formula, and to 0.347 mS at ss_hot.
+     - Serious
+     - Each input device sits in its own n-well with the body on its own
+       source. The pfet_pair split mode draws exactly this.
+     - Partly. ``tests/params.test`` and the lvs check of ``pfet_pair``
+       (body on sa and sb) cover the layout. The sizing test of the formula
+       against a simulated half within 2 % comes with step 2.
+   * - R3
+     - A noise budget with gamma = 0.8 and no body effect reads 5.31
+       pA/sqrt(Hz) at ff_hot for Form B, over the 5 pA/sqrt(Hz) row.
+     - Blocking
+     - The noise factor c comes from .noise runs of the half circuit, and
+       a load that carries the DC current is expected not to fit.
+     - Not yet. Noise table of the sizing study (step 2), noise bench at
+       five corners after extraction (step 4).
+   * - R4
+     - DF' = 5 needs gm/I that pfet_01v8 at L = 0.5 um does not reach.
+     - Serious
+     - gm/I comes from kit sweeps at each corner, and the script reports
+       gm/I and DF'.
+     - Not yet. Sizing tests (step 2).
+   * - R5
+     - With a bias current proportional to 1/R, Gm spreads 0.833 to 1.222
+       of tt, leaving a window of only ±1.1 %.
+     - Serious
+     - A constant-gm bias of the same res_high_po units keeps gm·Rs
+       constant, and the window comes from corner runs.
+     - Not yet. Sizing corner runs (step 2), gm row at five corners
+       (step 4).
+   * - R6
+     - At a ripple-gain sigma of 0.002, 36 % of fixed-seed sets fail the
+       40-sample 3-sigma supply-rejection row.
+     - Serious
+     - Budget of sigma at most 5·10⁻⁴, from tail ripple and Gm mismatch,
+       and mismatch judged at ss_hot and ff_cold too.
+     - Not yet. Sizing check of the ripple gain (step 2), psrr_mc rows
+       (step 5).
+   * - R7
+     - Without mismatch the corner supply rejection reads simulator
+       rounding (about 271 dB).
+     - Minor
+     - The datasheet states that the corner row only shows symmetry and
+       the Monte Carlo rows carry the figure.
+     - Not yet. Datasheet (step 8).
+   * - R8
+     - A 1 F virtual ground turns rounding into 29 % error current, so
+       IIP3 reads wrong.
+     - Blocking
+     - Every virtual ground is an ideal DC source with a 0 V probe, and
+       the IIP3 bench runs two levels 6 dB apart.
+     - Not yet. im3_slope within 3 ± 0.5 dB/dB and a static-sweep
+       comparison (step 5).
+   * - R9
+     - A 50 ps make-before-break LO overlap with 755 ohm switches drains up
+       to 36 % of the charge per window at 500 MHz.
+     - Serious
+     - Non-overlapping LO with a gap of about 50 ps and break-before-make
+       hand-over at the sampler. See also C1 below.
+     - Not yet. Droop bench with ±50 ps skew at ss_cold and ff_hot
+       (step 6).
+   * - R10
+     - The mixer input capacitance, recharged every LO edge, leaks like
+       1/(4·f_LO·C_out), 5 kohm at 500 MHz, far below Ro.
+     - Serious
+     - The sizing script puts this term into the droop and SNDR budgets at
+       the highest LO frequency.
+     - Not yet. Sizing study (step 2), droop bench on the extracted
+       fe_path (step 6), SNDR check (step 9).
+   * - R11
+     - Gm rises towards 5 GHz, so a measure of the fall to 0.707 finds no
+       point and voids the other figures.
+     - Serious
+     - Bandwidth is the edge of the band within 3 dB of the 10 MHz value,
+       swept to 20 GHz, with 20000 printed as a bound and the failing
+       measures kept apart.
+     - Not yet. gm bench with a case whose Gm rises (step 4).
+   * - R12
+     - tcltest exits 0 when a test fails, and a file that stops on an error
+       is not counted.
+     - Serious
+     - ``tests/all.tcl`` runs each file in its own tclsh and exits 1 on a
+       failure, a skipped test, a file error or a file with no test.
+     - ``tests/runner.test`` with the folders of ``tests/cases/runner``,
+       and the fault ``pfet_odd_split`` with ``command = "make test"``.
+   * - R13
+     - A CI budget in wall time on 8 cores is about twice that on the
+       2 cores of CI.
+     - Minor
+     - Budget of 100 core-minutes, and one full run pinned to two cores.
+     - Partly. ``.ci/run`` prints its elapsed time. The pinned run comes
+       with step 9.
+   * - R14
+     - In Form C the common-mode ramp at ff_hot lifts the output into the
+       region where the delivered current collapses (0.80 V at ss_cold).
+     - Serious
+     - The ramp is sized with I at ff_hot and Cs at its low corner (Cs at
+       least 10 pF), vcm near 0.2 V, and the mixer p-well on vcm.
+     - Not yet. Sizing study (step 2), iout_end_ratio at least 0.98 in the
+       droop bench (step 6).
+   * - R15
+     - At 1.62 V and -40 °C the pfet gate sits near 0.105 V, below the
+       0.2 V rule.
+     - Serious
+     - The 0.2 V rule binds at 1.8 V, and the gate bias comes from a
+       diode-connected replica pulled down by a res_high_po resistor.
+     - Not yet. Sizing checks at five corners and 1.62 V (step 2),
+       crossing study (step 9).
+   * - R16
+     - A bias that never starts failed no row.
+     - Minor
+     - The startup row holds bias_ratio at 0.8 or more, and a fault opens
+       the start-up leg.
+     - Not yet. Startup bench and its fault (step 4).
+   * - R17
+     - The two sampler branches integrated for unequal windows, putting an
+       interleaving image near -46 dBc.
+     - Minor
+     - Both branches integrate for Ti - tg with a gap at each hand-over.
+     - Not yet. Droop bench printing both branches' held values (step 6).
+
+2 Cases of the second review
+============================
+
+A second reading of the plan and the specification gave the four cases
+below. None of them could be simulated yet, because the blocks they
+concern are not built. Each is kept as a row of the pending list until its
+block and bench land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Case
+     - Failing case
+     - Rule for the block
+     - Covered by
+   * - C1
+     - The plan allows ±50 ps on every clock edge, so the nominal 50 ps
+       LO gap turns into a 50 ps overlap when one phase falls late and the
+       other rises early, and the phi phases can overlap likewise. The
+       opposite skew gives a 150 ps gap, in which the output node can rise
+       by about 0.3 V. No row limits droop_pct, so the loss passes.
+     - The gap at the ports must stay positive after the worst skew on
+       both edges, the output rise is budgeted for the longest gap, and
+       droop_pct gets a project limit at both skew extremes.
+     - Not built yet (step 6), ``plan:review:clock_gap_skew``.
+   * - C2
+     - A 2 ns reset through 100 ohm into 10 pF leaves about 13.5 % of the
+       previous sample on the branch, where a 10-bit converter allows about
+       0.05 %. No figure compares successive samples, and a single-tone
+       SNDR does not see linear memory.
+     - The droop bench integrates a full-scale window and then a
+       zero-signal window on the same branch, and the residue must stay
+       below half an LSB of 10 bits at every corner. That needs a reset
+       path near 26 ohm or a longer reset.
+     - Not built yet (step 6), ``plan:review:reset_residue``.
+   * - C3
+     - Gm is judged only without mismatch. A 2.2 mV offset in a
+       constant-gm core with 50 mV across its resistor moves Gm by about
+       1.1 %, the whole window at ss_hot or ff_cold.
+     - Project Monte Carlo rows for gm at ss_hot (lower limit) and ff_cold
+       (upper limit), bias mismatch included, at 3 sigma, and the bias
+       offset included in the sizing window.
+     - Not built yet (steps 2 and 4), ``plan:review:gm_mismatch``.
+   * - C4
+     - Magic's LEF blocks only drawn metal, so empty upper metal over the
+       matched pairs stays open to a user's router, and the keep-out
+       description never leaves the build folder.
+     - The hand-over LEF carries obstructions on every routing metal over
+       each keep-out region with only the declared pins open, and a test
+       checks the LEF against the keep-out description.
+     - Not built yet (step 8), ``plan:review:lef_keepout``.

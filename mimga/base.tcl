@@ -1,0 +1,229 @@
+# ---------------------------------------------------------------------------
+# base.tcl      Shared geometry and parameter helpers of Mimga
+# ---------------------------------------------------------------------------
+
+namespace eval mimga {
+    variable grid 0.005
+}
+
+# ---------------------------------------------------------------------------
+# Parameters
+# ---------------------------------------------------------------------------
+
+# A parameter spec is a dict of key -> {kind ?args?}. Kinds: int MIN MAX,
+# real MIN MAX, enum CHOICES, name.
+proc mimga::merge_params {generator defaults spec overrides} {
+    if {[catch {dict size $overrides}]} {
+        error "$generator: parameters are not a key-value list: $overrides"
+    }
+    set params $defaults
+    dict for {key value} $overrides {
+        if {![dict exists $spec $key]} {
+            error "$generator: unknown parameter '$key'"
+        }
+        dict set params $key $value
+    }
+    dict for {key rule} $spec {
+        if {![dict exists $params $key]} {
+            error "$generator: parameter '$key' is missing"
+        }
+        mimga::check_value $generator $key [dict get $params $key] $rule
+    }
+    return $params
+}
+
+proc mimga::check_value {generator key value rule} {
+    set kind [lindex $rule 0]
+    switch -- $kind {
+        int {
+            if {![string is entier -strict $value]} {
+                error "$generator: $key '$value' is not a whole number"
+            }
+            mimga::check_range $generator $key $value {*}[lrange $rule 1 2]
+        }
+        real {
+            if {![string is double -strict $value]} {
+                error "$generator: $key '$value' is not a number"
+            }
+            mimga::check_range $generator $key $value {*}[lrange $rule 1 2]
+        }
+        enum {
+            if {$value ni [lindex $rule 1]} {
+                error "$generator: $key '$value' is not one of [join [lindex $rule 1] {, }]"
+            }
+        }
+        name {
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+                error "$generator: $key '$value' is not a net name"
+            }
+        }
+        default {
+            error "$generator: spec of $key has unknown kind '$kind'"
+        }
+    }
+}
+
+proc mimga::check_range {generator key value low high} {
+    if {$value < $low} {
+        error "$generator: $key $value is below the minimum $low"
+    }
+    if {$value > $high} {
+        error "$generator: $key $value is above the maximum $high"
+    }
+}
+
+# True where value is a whole multiple of the drawing grid
+proc mimga::on_grid {value} {
+    variable grid
+    set steps [expr {$value / $grid}]
+    expr {abs($steps - round($steps)) < 1e-6}
+}
+
+# ---------------------------------------------------------------------------
+# Drawing
+# ---------------------------------------------------------------------------
+
+proc mimga::snap {value} {
+    variable grid
+    format %.3f [expr {round($value / $grid) * $grid}]
+}
+
+proc mimga::set_box {x1 y1 x2 y2} {
+    set xl [mimga::snap [expr {min($x1, $x2)}]]
+    set xh [mimga::snap [expr {max($x1, $x2)}]]
+    set yl [mimga::snap [expr {min($y1, $y2)}]]
+    set yh [mimga::snap [expr {max($y1, $y2)}]]
+    magic::box values ${xl}um ${yl}um ${xh}um ${yh}um
+}
+
+proc mimga::paint {layer x1 y1 x2 y2} {
+    mimga::set_box $x1 $y1 $x2 $y2
+    magic::paint $layer
+}
+
+# Port label on a metal rectangle, numbered in call order
+proc mimga::port {name layer x1 y1 x2 y2} {
+    variable port_index
+    if {![info exists port_index]} {
+        set port_index 0
+    }
+    mimga::set_box $x1 $y1 $x2 $y2
+    magic::label $name FreeSans 0.1um 0 0 0 c $layer
+    magic::select area label
+    magic::port make [incr port_index]
+    magic::port class inout
+    magic::port use signal
+    magic::select clear
+}
+
+proc mimga::reset_ports {} {
+    variable port_index
+    set port_index 0
+}
+
+# ---------------------------------------------------------------------------
+# Contacts and vias
+# ---------------------------------------------------------------------------
+
+# li-to-met1 contact over a li rectangle, met1 grown by 0.03 and 0.06
+proc mimga::mcon {x1 y1 x2 y2 {long x}} {
+    mimga::paint mcon $x1 $y1 $x2 $y2
+    if {$long eq "x"} {
+        mimga::paint m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] \
+            [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]
+    } else {
+        mimga::paint m1 [expr {$x1 - 0.03}] [expr {$y1 - 0.06}] \
+            [expr {$x2 + 0.03}] [expr {$y2 + 0.06}]
+    }
+}
+
+# met1-to-met2 via centred on (x, y); both metals get 0.03 more along long
+proc mimga::via1 {x y {long y}} {
+    set half 0.13
+    mimga::paint via1 [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]
+    foreach layer {m1 m2} {
+        if {$long eq "x"} {
+            mimga::paint $layer [expr {$x - $half - 0.03}] [expr {$y - $half}] \
+                [expr {$x + $half + 0.03}] [expr {$y + $half}]
+        } else {
+            mimga::paint $layer [expr {$x - $half}] [expr {$y - $half - 0.03}] \
+                [expr {$x + $half}] [expr {$y + $half + 0.03}]
+        }
+    }
+}
+
+# met2-to-met3 via centred on (x, y)
+proc mimga::via2 {x y} {
+    set half 0.14
+    mimga::paint via2 [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]
+    mimga::paint m2 [expr {$x - $half - 0.045}] [expr {$y - $half - 0.045}] \
+        [expr {$x + $half + 0.045}] [expr {$y + $half + 0.045}]
+    mimga::paint m3 [expr {$x - $half - 0.03}] [expr {$y - $half - 0.03}] \
+        [expr {$x + $half + 0.03}] [expr {$y + $half + 0.03}]
+}
+
+# ---------------------------------------------------------------------------
+# Tap ring
+# ---------------------------------------------------------------------------
+
+# Closed tap ring outside the box x1 y1 x2 y2, contacted to met1 all round.
+# kind is n (n-tap in n-well) or p (p-tap in substrate). Returns the outer box.
+proc mimga::tap_ring {kind x1 y1 x2 y2 {width 0.41}} {
+    if {$kind eq "n"} {
+        set diff nsubdiff
+        set cont nsc
+    } else {
+        set diff psubdiff
+        set cont psc
+    }
+    set ox1 [expr {$x1 - $width}]
+    set oy1 [expr {$y1 - $width}]
+    set ox2 [expr {$x2 + $width}]
+    set oy2 [expr {$y2 + $width}]
+    set sides [list \
+        [list $ox1 $oy1 $ox2 $y1] \
+        [list $ox1 $y2 $ox2 $oy2] \
+        [list $ox1 $y1 $x1 $y2] \
+        [list $x2 $y1 $ox2 $y2]]
+    foreach side $sides {
+        mimga::paint $diff {*}$side
+    }
+
+    # contact strip in the middle of the ring
+    set inset [expr {($width - 0.17) / 2.0}]
+    set cx1 [expr {$ox1 + $inset}]
+    set cy1 [expr {$oy1 + $inset}]
+    set cx2 [expr {$ox2 - $inset}]
+    set cy2 [expr {$oy2 - $inset}]
+    set strips [list \
+        [list $cx1 $cy1 $cx2 [expr {$cy1 + 0.17}]] \
+        [list $cx1 [expr {$cy2 - 0.17}] $cx2 $cy2] \
+        [list $cx1 $cy1 [expr {$cx1 + 0.17}] $cy2] \
+        [list [expr {$cx2 - 0.17}] $cy1 $cx2 $cy2]]
+    foreach strip $strips {
+        mimga::paint $cont {*}$strip
+    }
+    foreach strip $strips {
+        lassign $strip sx1 sy1 sx2 sy2
+        mimga::paint li [expr {$sx1 - 0.08}] [expr {$sy1 - 0.08}] \
+            [expr {$sx2 + 0.08}] [expr {$sy2 + 0.08}]
+    }
+
+    # met1 over the strip; mcon held back from the corners
+    set mx1 [expr {$cx1 - 0.06}]
+    set my1 [expr {$cy1 - 0.06}]
+    set mx2 [expr {$cx2 + 0.06}]
+    set my2 [expr {$cy2 + 0.06}]
+    mimga::paint m1 $mx1 $my1 $mx2 [expr {$my1 + 0.29}]
+    mimga::paint m1 $mx1 [expr {$my2 - 0.29}] $mx2 $my2
+    mimga::paint m1 $mx1 $my1 [expr {$mx1 + 0.29}] $my2
+    mimga::paint m1 [expr {$mx2 - 0.29}] $my1 $mx2 $my2
+    set gap 0.4
+    mimga::paint mcon [expr {$cx1 + $gap}] $cy1 [expr {$cx2 - $gap}] [expr {$cy1 + 0.17}]
+    mimga::paint mcon [expr {$cx1 + $gap}] [expr {$cy2 - 0.17}] [expr {$cx2 - $gap}] $cy2
+    mimga::paint mcon $cx1 [expr {$cy1 + $gap}] [expr {$cx1 + 0.17}] [expr {$cy2 - $gap}]
+    mimga::paint mcon [expr {$cx2 - 0.17}] [expr {$cy1 + $gap}] $cx2 [expr {$cy2 - $gap}]
+    return [list $ox1 $oy1 $ox2 $oy2]
+}

@@ -1,0 +1,12 @@
+# ---------------------------------------------------------------------------
+# mimga.tcl      Loads the Mimga primitives
+# ---------------------------------------------------------------------------
+
+namespace eval mimga {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+foreach file {base.tcl pfet_pair.tcl res_array.tcl} {
+    source [file join $mimga::home $file]
+}
+unset file

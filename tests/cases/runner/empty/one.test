@@ -1,0 +1,3 @@
+package require tcltest
+namespace import ::tcltest::*
+cleanupTests

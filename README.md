@@ -1,0 +1,81 @@
+# Mimga
+
+Mimga is a Tcl library of Magic layout primitives for SKY130 and the
+frequency-domain receiver path built from them: a source-degenerated Gm
+stage, a four-switch double-balanced passive mixer and a two-branch
+integrate-and-reset sampler on MIM capacitors. The path is meant to be tiled
+many times on a die shared with switching logic, so every copy comes out of
+the generators identical, matched, guarded and signed off.
+
+## 1 Use
+
+Two commands set up and check everything on a fresh machine, from the
+project's root:
+
+    make          # netlists and layouts of every listed cell, then sign-off
+    make test     # the tcltest suites, closing on "N passed, N failed"
+
+`.ci/run` installs what the flow needs and runs both, then prints
+`signoff/pending` and its own elapsed time.
+
+## 2 Tools
+
+The flow needs the tools below on PATH, with `PDK_ROOT` pointing at an
+open_pdks install that holds sky130A.
+
+| Tool    | Use                                                        |
+|---------|------------------------------------------------------------|
+| magic   | Cell generators in batch mode, GDS and .mag output         |
+| xschem  | Schematics and symbols, netlists for LVS                   |
+| klayout | Python module (`$PYTHON_EXE`), layout probes of the tests  |
+| tclsh   | Tcl 8.6 with tcltest, the test suites                      |
+| signoff | Sign-off of DRC, LVS, extraction and the specification     |
+
+`signoff` is the project's sign-off command and is needed to run `make`.
+A run is signed off only when the last line that `signoff run
+signoff/mimga.toml` prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that
+every failure is listed in `signoff/pending`, which is not a sign-off.
+
+## 3 Cells
+
+The generators live in `mimga/`, one per file, and `layout/cells.tcl`
+lists the cells that are built and signed off, each at its default and at
+a second size. Parameters are given as a Tcl key-value list.
+
+| Generator  | Parameters (default)                                                                 | Ports                  |
+|------------|--------------------------------------------------------------------------------------|------------------------|
+| pfet_pair  | w 2.0, l 0.5, fingers 4, dummies 1, mode split                                       | ga gb da db sa sb      |
+| pfet_pair  | mode shared                                                                          | ga gb da db s          |
+| res_array  | w 1.41, l 4.0, units 4, legs 2, pattern mirror, connect series, dummies 1, body VSS, tie VSS | a1 a2 b1 b2 VSS |
+
+pfet_pair places the two pfet_01v8 devices as A | B B | A. In split mode
+each quarter sits in its own n-well with a tap ring on its own source, so
+the body of each device follows its source. In shared mode both devices
+share one n-well and one source net, for mirror pairs. Dummy gates at each
+end of every strip are tied to the body. fingers counts the fingers of one
+device and must be a multiple of 4, because every quarter starts and ends
+on a source.
+
+res_array draws res_high_po units of one of the kit's widths in a row,
+ordered a b b a (mirror) or a b a b (alternate), with their units in series
+or in parallel and dummy units at both ends tied to the tie net. The array
+sits in a p-tap ring on the body net. l is the length that Magic extracts
+for one unit.
+
+`MIMGA_CELL=pfet_pair MIMGA_PARAMS="fingers 8" magic -dnull -noconsole -rcfile
+$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl` builds a
+listed cell at other values while designing.
+
+## 4 Repository
+
+| Folder   | Contents                                                      |
+|----------|---------------------------------------------------------------|
+| mimga/   | Magic Tcl cell generators                                     |
+| layout/  | Cell table and the Magic build script                         |
+| xschem/  | Schematics, symbols and the netlisting script                 |
+| signoff/ | Sign-off configuration, the locked limits, the pending list   |
+| tests/   | tcltest suites, test inputs (cases) and planted faults        |
+| doc/     | Design review table                                           |
+
+The plan of work and the reasons behind the design are in the design
+review table, `doc/design_review.rst`.
