@@ -63,11 +63,15 @@ test parse-empty {empty probe output fails} -body {
 
 test probe-missing {a missing GDS fails} -body {
     probe [file join $cases no_such.gds] pair {ga gb}
-} -returnCodes error -match glob -result {*cannot read*}
+} -returnCodes error -match glob -result {*cannot read*errno=2*}
 
-test probe-garbled {a garbled GDS fails} -body {
-    probe [file join $cases garbled.gds] pair {ga gb}
-} -returnCodes error -match glob -result {*cannot read*}
+test probe-garbled {a file of unknown format fails} -body {
+    probe [file join $cases garbled_stream.txt] pair {ga gb}
+} -returnCodes error -match glob -result {*cannot read*unknown format*}
+
+test probe-truncated {a GDS stream cut short fails} -body {
+    probe [file join $cases truncated_stream.bin] pair {ga gb}
+} -returnCodes error -match glob -result {*cannot read*end-of-file*}
 
 test probe-no-net {a net with no label fails} -setup {
     set folder [file join $root build test probe]
