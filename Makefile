@@ -5,7 +5,10 @@
 PDK     ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS   := $(shell tclsh layout/list.tcl)
-SOURCES := $(wildcard mimga/*.tcl) layout/cells.tcl layout/build.tcl
+SIZING  := build/sizing/params.tcl
+SOURCES := $(wildcard mimga/*.tcl) layout/cells.tcl layout/build.tcl $(SIZING)
+CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+STUDY   := $(foreach form,L C,$(foreach corner,$(CORNERS),build/sizing/study/$(form)/$(corner)/result.tcl))
 
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set)
@@ -13,10 +16,28 @@ endif
 
 export PDK PDK_ROOT
 
-.PHONY: all layouts netlists signoff test clean
+.PHONY: all sizing study layouts netlists signoff test clean
 .DELETE_ON_ERROR:
 
 all: signoff
+
+# ---------------------------------------------------------------------------
+# Sizing and the output-form study
+# ---------------------------------------------------------------------------
+
+sizing: $(SIZING)
+
+$(SIZING): $(wildcard sizing/*.tcl) signoff/mimga.limits.toml
+	@mkdir -p build/log
+	tclsh sizing/sizing.tcl >build/log/sizing.log 2>&1 || { cat build/log/sizing.log; exit 1; }
+	@tail -1 build/log/sizing.log
+
+# The study runs about 30 two-tone transients; it is not part of the flow
+study: $(STUDY)
+	tclsh sizing/study.tcl table | tee build/sizing/study.txt
+
+build/sizing/study/%/result.tcl: $(SIZING) sizing/study.tcl sizing/iip3.tcl
+	tclsh sizing/study.tcl $(subst /, ,$*)
 
 # ---------------------------------------------------------------------------
 # Layouts and netlists
@@ -42,7 +63,7 @@ build/netlist/%.spice: $(SOURCES) $(wildcard xschem/*.sch) xschem/xschemrc xsche
 signoff: layouts netlists
 	signoff run signoff/mimga.toml
 
-test:
+test: $(SIZING)
 	tclsh tests/all.tcl
 
 clean:

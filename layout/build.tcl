@@ -14,7 +14,7 @@ if {[catch {
     }
 
     # MIMGA_PARAMS builds a listed cell at other values, while designing
-    set params [dict get $entry params]
+    set params [mimga::cell_values $cell]
     if {[info exists env(MIMGA_PARAMS)]} {
         if {[catch {dict size $env(MIMGA_PARAMS)}]} {
             error "MIMGA_PARAMS is not a key-value list: $env(MIMGA_PARAMS)"

@@ -2,16 +2,21 @@
 # cells.tcl      Signed-off cells and their generator parameters
 # ---------------------------------------------------------------------------
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] mimga mimga.tcl]
+set mimga_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $mimga_root mimga mimga.tcl]
 
+# Cells at their sized values name the entry of build/sizing/params.tcl
+# that sizing/sizing.tcl wrote; the others test the generators at a second
+# size and in their other mode.
 namespace eval mimga {
     variable cells {
-        pfet_pair         {generator pfet_pair schematic pfet_pair        params {}}
+        pfet_pair         {generator pfet_pair schematic pfet_pair        sized input_pair params {}}
         pfet_pair_f8      {generator pfet_pair schematic pfet_pair        params {fingers 8}}
         pfet_pair_shared  {generator pfet_pair schematic pfet_pair_shared params {mode shared}}
-        res_array         {generator res_array schematic res_array        params {}}
+        res_array         {generator res_array schematic res_array        sized legs params {}}
         res_array_u6      {generator res_array schematic res_array        params {units 6}}
     }
+    variable sized_file [file join $mimga_root build sizing params.tcl]
 }
 
 proc mimga::cell_entry {cell} {
@@ -22,10 +27,31 @@ proc mimga::cell_entry {cell} {
     dict get $cells $cell
 }
 
+# Parameters of a listed cell before the generator's check
+proc mimga::cell_values {cell} {
+    variable sized_file
+    set entry [mimga::cell_entry $cell]
+    set values {}
+    if {[dict exists $entry sized]} {
+        if {![info exists mimga::sized]} {
+            if {![file readable $sized_file]} {
+                error "$cell takes sized values, and $sized_file is missing; run make sizing"
+            }
+            source $sized_file
+        }
+        set key [dict get $entry sized]
+        if {![dict exists $mimga::sized $key]} {
+            error "$sized_file holds no entry $key"
+        }
+        set values [dict get $mimga::sized $key]
+    }
+    dict merge $values [dict get $entry params]
+}
+
 # Checked parameters of a listed cell
 proc mimga::cell_params {cell} {
     set entry [mimga::cell_entry $cell]
-    mimga::[dict get $entry generator]_check [dict get $entry params]
+    mimga::[dict get $entry generator]_check [mimga::cell_values $cell]
 }
 
 proc mimga::cell_value {cell key} {

@@ -33,8 +33,9 @@ proc mimga::res_array_spec {} {
 proc mimga::res_array_check {{overrides {}}} {
     set params [mimga::merge_params res_array [mimga::res_array_defaults] \
         [mimga::res_array_spec] $overrides]
-    if {![mimga::on_grid [dict get $params l]]} {
-        error "res_array: l [dict get $params l] is off the 5 nm grid"
+    # units are centred on y = 0, so half the length must be on grid too
+    if {![mimga::on_grid [expr {[dict get $params l] / 2.0}]]} {
+        error "res_array: l [dict get $params l] is not a multiple of 0.01 um"
     }
     set units [dict get $params units]
     if {[dict get $params pattern] eq "mirror" && [dict get $params legs] > 1 \
@@ -295,13 +296,30 @@ proc mimga::res_array_draw {params} {
 # Schematic values
 # ---------------------------------------------------------------------------
 
-# One resistor per leg; series units add up in L, parallel ones in mult
+# Every unit is its own instance, as drawn, so that each keeps its two
+# heads in simulation. L and the model are read through tcleval().
 proc mimga::res_array_schematic {params} {
-    set units [dict get $params units]
-    set l [dict get $params l]
     set model res_high_po_[string map {. p} [format %.2f [dict get $params w]]]
-    if {[dict get $params connect] eq "series"} {
-        return [dict create model $model L [mimga::snap [expr {$units * $l}]] mult 1]
+    dict create model $model L [dict get $params l]
+}
+
+# Bus names that netlist.tcl writes into the schematic copy, because
+# xschem evaluates no tcleval() in instance names or labels
+proc mimga::res_array_schematic_map {params} {
+    set units [dict get $params units]
+    set map {}
+    foreach leg [mimga::res_array_legs $params] {
+        set upper [string toupper $leg]
+        if {$units == 1} {
+            lappend map @${upper}_NAME@ R$upper @${upper}_TOP@ ${leg}1 @${upper}_BOTTOM@ ${leg}2
+        } elseif {[dict get $params connect] eq "parallel"} {
+            lappend map @${upper}_NAME@ "R$upper\[[expr {$units - 1}]:0\]" \
+                @${upper}_TOP@ ${leg}1 @${upper}_BOTTOM@ ${leg}2
+        } else {
+            set inner "n$leg\[[expr {$units - 2}]:0\]"
+            lappend map @${upper}_NAME@ "R$upper\[[expr {$units - 1}]:0\]" \
+                @${upper}_TOP@ "${leg}1,$inner" @${upper}_BOTTOM@ "$inner,${leg}2"
+        }
     }
-    dict create model $model L $l mult $units
+    return $map
 }

@@ -84,6 +84,10 @@ test res-l-below {l just below its minimum} -body {
     mimga::res_array_check {l 0.505}
 } -returnCodes error -result {res_array: l 0.505 is below the minimum 0.51}
 
+test res-l-half-grid {l whose half is off the grid} -body {
+    mimga::res_array_check {l 2.025}
+} -returnCodes error -result {res_array: l 2.025 is not a multiple of 0.01 um}
+
 test res-w-kit {a width the kit has no model for} -body {
     mimga::res_array_check {w 1.0}
 } -returnCodes error -match glob -result {res_array: w '1.0' is not one of 0.35,*}
@@ -132,13 +136,21 @@ test res-order-mirror {mirror order puts both legs on one centroid} -body {
     mimga::res_array_order [mimga::res_array_check {units 4}]
 } -result {dummy a b b a a b b a dummy}
 
-test res-schematic-series {series units add up in L} -body {
+test res-schematic {every unit is its own instance of the unit length} -body {
     mimga::res_array_schematic [mimga::res_array_check {units 6 l 4.0}]
-} -result {model res_high_po_1p41 L 24.000 mult 1}
+} -result {model res_high_po_1p41 L 4.0}
 
-test res-schematic-parallel {parallel units add up in mult} -body {
-    mimga::res_array_schematic [mimga::res_array_check {connect parallel w 0.35}]
-} -result {model res_high_po_0p35 L 4.0 mult 4}
+test res-schematic-series {series units chain through inner bus nets} -body {
+    dict get [mimga::res_array_schematic_map [mimga::res_array_check {units 6}]] @B_TOP@
+} -result {b1,nb[4:0]}
+
+test res-schematic-parallel {parallel units share the leg nets} -body {
+    mimga::res_array_schematic_map [mimga::res_array_check {units 4 connect parallel legs 1}]
+} -result {@A_NAME@ {RA[3:0]} @A_TOP@ a1 @A_BOTTOM@ a2}
+
+test res-schematic-single {a single unit needs no bus} -body {
+    mimga::res_array_schematic_map [mimga::res_array_check {units 1 legs 1}]
+} -result {@A_NAME@ RA @A_TOP@ a1 @A_BOTTOM@ a2}
 
 # ---------------------------------------------------------------------------
 # Cell table
@@ -151,7 +163,7 @@ test table-unknown {an unlisted cell} -body {
 test table-second-size {each generator is listed at two sizes} -body {
     set sizes {}
     dict for {cell entry} $mimga::cells {
-        dict lappend sizes [dict get $entry generator] [dict get $entry params]
+        dict lappend sizes [dict get $entry generator] [mimga::cell_values $cell]
     }
     dict map {generator list} $sizes {llength [lsort -unique $list]}
 } -match glob -result {pfet_pair [2-9] res_array [2-9]}

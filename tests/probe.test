@@ -76,14 +76,15 @@ test probe-truncated {a GDS stream cut short fails} -body {
 test probe-no-net {a net with no label fails} -setup {
     set folder [file join $root build test probe]
     file delete -force $folder
-    build_cell pfet_pair $folder
+    build_cell pfet_pair_f8 $folder
 } -body {
-    probe [file join $folder gds pfet_pair.gds] pair {ga gx}
+    probe [file join $folder gds pfet_pair_f8.gds] pair {ga gx}
 } -returnCodes error -match glob -result {*no net labelled gx*}
 
-test probe-pair {the default pair reads as built} -body {
-    set found [probe_parse [probe [file join $root build test probe gds pfet_pair.gds] pair {ga gb}]]
-    list [dict get $found centroids ga] [llength [dict get $found rows]]
-} -result {{-0.0000 1.0000 4} 4}
+test probe-pair {a pair of 8 fingers of 2 um reads as built} -body {
+    set found [probe_parse [probe [file join $root build test probe gds pfet_pair_f8.gds] pair {ga gb}]]
+    lassign [dict get $found centroids ga] x y count
+    list [expr {abs($x) < 0.001}] [format %.3f $y] $count [llength [dict get $found rows]]
+} -result {1 1.000 8 4}
 
 cleanupTests

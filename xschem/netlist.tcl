@@ -6,7 +6,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout cells.tcl]
 
 # The schematic is copied under the cell's name, so that its tcleval()
-# sizes and its .subckt line both follow the cell table.
+# sizes and its .subckt line both follow the cell table. Bus widths, which
+# xschem cannot evaluate, are written into the copy from the same values.
 if {[catch {
     set cell [lindex $argv 0]
     set entry [mimga::cell_entry $cell]
@@ -20,8 +21,19 @@ if {[catch {
     set home [file join $work home]
     file mkdir [file join $home .xschem]
     set env(HOME) $home
-    file copy -force [file join $root xschem [dict get $entry schematic].sch] \
-        [file join $work $cell.sch]
+    set handle [open [file join $root xschem [dict get $entry schematic].sch]]
+    set text [read $handle]
+    close $handle
+    set generator [dict get $entry generator]
+    if {[info commands mimga::${generator}_schematic_map] ne ""} {
+        set text [string map [mimga::${generator}_schematic_map [mimga::cell_params $cell]] $text]
+    }
+    if {[regexp {@[A-Z_]+@} $text placeholder]} {
+        error "schematic of $cell keeps $placeholder"
+    }
+    set handle [open [file join $work $cell.sch] w]
+    puts -nonewline $handle $text
+    close $handle
     exec xschem -n -s -q -x --rcfile [file join $root xschem xschemrc] \
         --tcl {set lvs_netlist 1; set top_subckt 1; set undo_type memory} \
         -o $out -N $cell.spice [file join $work $cell.sch] 2>@ stderr

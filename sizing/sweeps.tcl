@@ -1,0 +1,222 @@
+# ---------------------------------------------------------------------------
+# sweeps.tcl      Kit data of pfet_01v8 and res_high_po per corner
+# ---------------------------------------------------------------------------
+
+namespace eval mimga::sizing {}
+
+# ---------------------------------------------------------------------------
+# pfet_01v8
+# ---------------------------------------------------------------------------
+
+# DC sweep of one finger with its body on its source, at a fixed Vsd.
+# Returns columns vsg id gm gds vdsat cgg cgs cgd per um of width.
+proc mimga::sizing::pfet_sweep {folder corner w l vsd} {
+    set name pfet_l[string map {. p} $l]
+    set table [file join $folder $name.txt]
+    set device "@m.xa.msky130_fd_pr__pfet_01v8"
+    set save {}
+    foreach key {id gm gds vdsat cgg cgs cgd} {
+        lappend save "$device\[$key\]"
+    }
+    set body [string map [list @W $w @L $l @VSD $vsd @SAVE [join $save] @DEV $device @TABLE $table] {
+vsource s 0 {vdd}
+vdrain d 0 {vdd - @VSD}
+vgate g 0 1.0
+xa d g s s sky130_fd_pr__pfet_01v8 w=@W l=@L nf=1
+
+.control
+save all @SAVE
+dc vgate 0.1 1.45 0.005
+let vsg = @VSD*0 + (v(s) - v(g))
+let id = abs(@DEV[id]) / @W
+let gm = @DEV[gm] / @W
+let gds = @DEV[gds] / @W
+let vdsat = abs(@DEV[vdsat])
+let cgg = @DEV[cgg] / @W
+let cgs = abs(@DEV[cgs]) / @W
+let cgd = abs(@DEV[cgd]) / @W
+set wr_singlescale
+set wr_vecnames
+wrdata @TABLE vsg id gm gds vdsat cgg cgs cgd
+let points = length(vsg)
+print points
+.endc
+}]
+    set figures [mimga::sizing::spice_run $folder $name $corner $body]
+    if {![dict exists $figures points]} {
+        error "sweeps: $name printed no point count"
+    }
+    set table [mimga::sizing::read_table $table]
+    if {[llength [dict get $table vsg]] != int([dict get $figures points])} {
+        error "sweeps: $name table holds [llength [dict get $table vsg]] of\
+            [dict get $figures points] points"
+    }
+    return $table
+}
+
+# Operating point of one finger at a current density (A per um), found on
+# the sweep; returns vsg gm_id gds_id vdsat cgs cgd (per um where relevant)
+proc mimga::sizing::pfet_point {table density} {
+    set ids [dict get $table id]
+    set point [dict create density $density]
+    foreach key {vsg gm gds vdsat cgg cgs cgd} {
+        dict set point $key [mimga::sizing::interpolate $ids [dict get $table $key] $density]
+    }
+    dict set point gm_id [expr {[dict get $point gm] / $density}]
+    return $point
+}
+
+# Current density at which gm/I takes a value, on the falling branch
+proc mimga::sizing::density_at_gm_id {table gm_id} {
+    set densities {}
+    set ratios {}
+    foreach id [dict get $table id] gm [dict get $table gm] {
+        if {$id > 1e-9} {
+            lappend densities $id
+            lappend ratios [expr {$gm / $id}]
+        }
+    }
+    mimga::sizing::interpolate $ratios $densities $gm_id
+}
+
+# ---------------------------------------------------------------------------
+# res_high_po
+# ---------------------------------------------------------------------------
+
+# Sheet and head resistance from two lengths at a small bias.
+# Returns sheet (ohm per square of drawn width) and head (ohm per end).
+proc mimga::sizing::res_sweep {folder corner w short long} {
+    set model sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    set body [string map [list @MODEL $model @SHORT $short @LONG $long] {
+xshort a 0 0 @MODEL l=@SHORT
+xlong b 0 0 @MODEL l=@LONG
+va a 0 0.1
+vb b 0 0.1
+.control
+op
+let r_short = 0.1 / abs(i(va))
+let r_long = 0.1 / abs(i(vb))
+print r_short r_long
+.endc
+}]
+    set figures [mimga::sizing::spice_run $folder res_w[string map {. p} $w] $corner $body]
+    foreach key {r_short r_long} {
+        if {![dict exists $figures $key]} {
+            error "sweeps: res_high_po run printed no $key"
+        }
+    }
+    set r_short [dict get $figures r_short]
+    set r_long [dict get $figures r_long]
+    set per_um [expr {($r_long - $r_short) / ($long - $short)}]
+    if {$per_um <= 0} {
+        error "sweeps: res_high_po gives no resistance per length"
+    }
+    dict create sheet [expr {$per_um * $w}] head [expr {($r_short - $per_um * $short) / 2.0}] \
+        per_um $per_um
+}
+
+# ---------------------------------------------------------------------------
+# cap_mim_m3_1
+# ---------------------------------------------------------------------------
+
+# Capacitance per um2 of a square unit, from its admittance at 1 MHz
+proc mimga::sizing::mim_sweep {folder corner side} {
+    set body [string map [list @SIDE $side] {
+xc top 0 sky130_fd_pr__cap_mim_m3_1 w=@SIDE l=@SIDE
+vt top 0 0 ac 1
+.control
+ac lin 1 1e6 1e6
+let c_unit = abs(imag(i(vt))) / (2 * pi * 1e6)
+print c_unit
+.endc
+}]
+    set figures [mimga::sizing::spice_run $folder mim $corner $body]
+    if {![dict exists $figures c_unit] || [dict get $figures c_unit] <= 0} {
+        error "sweeps: cap_mim_m3_1 run printed no capacitance"
+    }
+    expr {[dict get $figures c_unit] / ($side * $side)}
+}
+
+# ---------------------------------------------------------------------------
+# Delivered current against the held output level
+# ---------------------------------------------------------------------------
+
+# The stage of form C driving both outputs through closed nfet_01v8
+# switches, bodies on vcm, into a swept common-mode level. Returns the level
+# at which the delivered current has fallen by the given fraction.
+proc mimga::sizing::collapse_level {folder corner design vcm fall} {
+    set body [string map [list @VCM $vcm @FALL $fall @STAGE [mimga::sizing::stage_netlist $design C] \
+        @GUESS [dict get $design vbp_guess] \
+        @SW_W [dict get $design switch_w] @SW_L [dict get $design switch_l] @SW_F [dict get $design switch_fingers]] {
+@STAGE
+vdd VDD 0 {vdd}
+vss VSS 0 0
+xdut VDD VSS inp inn outp outn gm_core
+xswp outp lo held vcm sky130_fd_pr__nfet_01v8 w=@SW_W l=@SW_L nf=@SW_F
+xswn outn lo held vcm sky130_fd_pr__nfet_01v8 w=@SW_W l=@SW_L nf=@SW_F
+vlo lo 0 {vdd}
+vcm vcm 0 @VCM
+vheld held 0 @VCM
+.nodeset v(xdut.vbp)=@GUESS v(xdut.vbt)=@GUESS
+.control
+dc vheld @VCM 1.5 0.005
+let delivered = abs(i(vheld))
+let start = delivered[0]
+let level = 1.5
+let k = 0
+while k < length(delivered)
+  if delivered[k] < (1 - @FALL) * start
+    let level = v(held)[k]
+    break
+  end
+  let k = k + 1
+end
+let collapse_v = level
+let delivered_ma = start * 1000
+print collapse_v delivered_ma
+.endc
+}]
+    set figures [mimga::sizing::spice_run $folder collapse $corner $body]
+    foreach key {collapse_v delivered_ma} {
+        if {![dict exists $figures $key]} {
+            error "sweeps: the collapse run printed no $key"
+        }
+    }
+    return $figures
+}
+
+# ---------------------------------------------------------------------------
+# Channel noise
+# ---------------------------------------------------------------------------
+
+# gamma = S_id / (4kT gm) of one finger at a current density, body on its
+# source, from the noise of its drain current at 100 MHz
+proc mimga::sizing::pfet_gamma {folder corner table w l density} {
+    set vsg [dict get [mimga::sizing::pfet_point $table $density] vsg]
+    set device "@m.xa.msky130_fd_pr__pfet_01v8"
+    set body [string map [list @W $w @L $l @VSG $vsg @DEV $device] {
+vsource s 0 {vdd}
+vdrain d 0 {vdd - 0.6}
+vgate g 0 {vdd - @VSG} ac 1
+vprobe d2 d 0
+xa d2 g s s sky130_fd_pr__pfet_01v8 w=@W l=@L nf=1
+bout n 0 v = i(vprobe)
+.control
+save all @DEV[gm]
+op
+let gm_finger = @DEV[gm]
+print gm_finger
+noise v(n) vgate lin 1 100e6 100e6
+let in_finger = onoise_spectrum
+print in_finger
+.endc
+}]
+    set figures [mimga::sizing::spice_run $folder gamma $corner $body]
+    foreach key {gm_finger in_finger} {
+        if {![dict exists $figures $key] || [dict get $figures $key] <= 0} {
+            error "sweeps: the noise run printed no $key"
+        }
+    }
+    set kt [expr {1.380649e-23 * ([dict get $corner temp] + 273.15)}]
+    expr {[dict get $figures in_finger] ** 2 / (4 * $kt * [dict get $figures gm_finger])}
+}
