@@ -31,47 +31,56 @@ until then.
      - Blocking
      - Form B is dropped. The stage is a pfet pair with each body on its
        own source, and every gate must stay 0.2 V above VSS at 1.8 V.
-     - Not yet. Sizing checks of gate levels and Vds - Vdsat (step 2),
-       gm bench figure vds_margin_mv (step 4), crossing study (step 9).
+     - Sizing checks ``headroom@1.8`` at five corners in
+       ``build/sizing/report.txt`` (the script exits 1 on a miss), with the
+       limits tested in ``tests/sizing.test`` (headroom-gate,
+       headroom-margin). gm bench figure vds_margin_mv (step 4) and the
+       crossing study (step 9) are to come.
    * - R2
      - With both bodies on the tail node, gmb pulls Gm 15 % under the
        formula, and to 0.347 mS at ss_hot.
      - Serious
      - Each input device sits in its own n-well with the body on its own
        source. The pfet_pair split mode draws exactly this.
-     - Partly. ``tests/params.test`` and the lvs check of ``pfet_pair``
-       (body on sa and sb) cover the layout. The sizing test of the formula
-       against a simulated half within 2 % comes with step 2.
+     - The lvs check of ``pfet_pair`` (body on sa and sb), the sizing check
+       "Gm formula / simulation" within 2 % at five corners, and
+       ``tests/sizing.test`` (half-gm, within 5 % of a fresh half run).
    * - R3
      - A noise budget with gamma = 0.8 and no body effect reads 5.31
        pA/sqrt(Hz) at ff_hot for Form B, over the 5 pA/sqrt(Hz) row.
      - Blocking
      - The noise factor c comes from .noise runs of the half circuit, and
        a load that carries the DC current is expected not to fit.
-     - Not yet. Noise table of the sizing study (step 2), noise bench at
-       five corners after extraction (step 4).
+     - Noise rows of the sizing report and the form study
+       (``doc/sizing.rst``), ``tests/sizing.test`` (half-noise) and the
+       noise checks of ``tests/equations.test``. The noise bench after
+       extraction comes with step 4.
    * - R4
      - DF' = 5 needs gm/I that pfet_01v8 at L = 0.5 um does not reach.
      - Serious
      - gm/I comes from kit sweeps at each corner, and the script reports
        gm/I and DF'.
-     - Not yet. Sizing tests (step 2).
+     - The gm/I and DF' rows of the sizing report at five corners, and
+       ``tests/equations.test`` (df-prime).
    * - R5
      - With a bias current proportional to 1/R, Gm spreads 0.833 to 1.222
        of tt, leaving a window of only ±1.1 %.
      - Serious
      - A constant-gm bias of the same res_high_po units keeps gm·Rs
        constant, and the window comes from corner runs.
-     - Not yet. Sizing corner runs (step 2), gm row at five corners
-       (step 4).
+     - The Gm window of the sizing report from corner runs with a
+       constant-gm core, with ``tests/sizing.test`` (window-order-a and
+       -b). The gm row at five corners comes with step 4.
    * - R6
      - At a ripple-gain sigma of 0.002, 36 % of fixed-seed sets fail the
        40-sample 3-sigma supply-rejection row.
      - Serious
      - Budget of sigma at most 5·10⁻⁴, from tail ripple and Gm mismatch,
        and mismatch judged at ss_hot and ff_cold too.
-     - Not yet. Sizing check of the ripple gain (step 2), psrr_mc rows
-       (step 5).
+     - The ripple check of the sizing report, which misses the budget at
+       four corners (``plan:sizing:ripple_budget``, attempt 1), and
+       ``tests/equations.test`` (ripple). The psrr_mc rows come with
+       step 5.
    * - R7
      - Without mismatch the corner supply rejection reads simulator
        rounding (about 271 dB).
@@ -101,8 +110,9 @@ until then.
      - Serious
      - The sizing script puts this term into the droop and SNDR budgets at
        the highest LO frequency.
-     - Not yet. Sizing study (step 2), droop bench on the extracted
-       fe_path (step 6), SNDR check (step 9).
+     - The leak rows of the sizing report (tau and loss at 500 MHz with
+       100 fF) and ``tests/equations.test`` (leak). The droop bench (step
+       6) and the SNDR check (step 9) are to come.
    * - R11
      - Gm rises towards 5 GHz, so a measure of the fall to 0.707 finds no
        point and voids the other figures.
@@ -132,16 +142,18 @@ until then.
      - Serious
      - The ramp is sized with I at ff_hot and Cs at its low corner (Cs at
        least 10 pF), vcm near 0.2 V, and the mixer p-well on vcm.
-     - Not yet. Sizing study (step 2), iout_end_ratio at least 0.98 in the
-       droop bench (step 6).
+     - The ramp check of the sizing report, against the level where the
+       delivered current through a closed switch falls by 2 %, and
+       ``tests/equations.test`` (cm-ramp). iout_end_ratio of the droop
+       bench comes with step 6.
    * - R15
      - At 1.62 V and -40 °C the pfet gate sits near 0.105 V, below the
        0.2 V rule.
      - Serious
      - The 0.2 V rule binds at 1.8 V, and the gate bias comes from a
        diode-connected replica pulled down by a res_high_po resistor.
-     - Not yet. Sizing checks at five corners and 1.62 V (step 2),
-       crossing study (step 9).
+     - The ``headroom@1.62`` rows of the sizing report, whose misses stand
+       in ``plan:sizing:low_supply``. The crossing study comes with step 9.
    * - R16
      - A bias that never starts failed no row.
      - Minor

@@ -10,7 +10,8 @@ namespace eval mimga::sizing {
 # Models
 # ---------------------------------------------------------------------------
 
-# Model cards of one corner from the kit's combined library. The kit pairs
+# Model cards of one corner from the kit's combined library, with its
+# mismatch section where the corner carries a seed. The kit pairs
 # its passive corners with typical devices only, so res_nom and cap_nom of
 # the process section are swapped for the corner's own.
 proc mimga::sizing::model_lines {corner} {
@@ -19,8 +20,11 @@ proc mimga::sizing::model_lines {corner} {
         error "kit: PDK_ROOT is not set"
     }
     set folder [file join $env(PDK_ROOT) sky130A libs.tech combined]
-    set lines [mimga::sizing::lib_section [file join $folder sky130.lib.spice] \
-        [dict get $corner process]]
+    set section [dict get $corner process]
+    if {[dict exists $corner seed]} {
+        append section _mm
+    }
+    set lines [mimga::sizing::lib_section [file join $folder sky130.lib.spice] $section]
     set res [dict get $corner res]
     set cap [dict get $corner cap]
     if {$res ni {typ high low} || $cap ni {typ high low}} {
@@ -91,6 +95,9 @@ proc mimga::sizing::spice_run {folder name corner body} {
     set handle [open $deck w]
     puts $handle "* $name, written by sizing/kit.tcl"
     puts $handle [join [mimga::sizing::model_lines $corner] \n]
+    if {[dict exists $corner seed]} {
+        puts $handle ".option seed=[dict get $corner seed]"
+    }
     puts $handle ".temp [dict get $corner temp]"
     puts $handle ".param vdd=[dict get $corner vdd]"
     puts $handle $body

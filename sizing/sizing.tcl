@@ -19,7 +19,7 @@ namespace eval mimga::sizing {
         res_w           2.85
         rs_units        4
         k_bias          4
-        bias_divider    4
+        bias_divider    1
         replica_divider 4
         rb_units        2
         pull_units      2
@@ -48,6 +48,7 @@ namespace eval mimga::sizing {
         gm_sigma_delta  0.005
         low_supply      1.62
         iterations      5
+        mismatch_seeds  20
     }
 }
 
@@ -170,6 +171,27 @@ proc mimga::sizing::gm_window {runs low high} {
         ratio_low $lowest ratio_high $highest
 }
 
+# Gm window at tt once 3 sigma of mismatch is kept from each bound
+proc mimga::sizing::shrink {window spread low high} {
+    dict create \
+        low [expr {$low / ([dict get $window ratio_low] * (1 - 3 * [dict get $spread ss_hot]))}] \
+        high [expr {$high / ([dict get $window ratio_high] * (1 + 3 * [dict get $spread ff_cold]))}]
+}
+
+# Standard deviation over the mean of a list of samples
+proc mimga::sizing::relative_sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "sizing: a spread needs two samples or more"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    expr {sqrt($sum / ($count - 1)) / $mean}
+}
+
 # Leg resistance from the kit data of one corner
 proc mimga::sizing::leg_resistance {kit corner design} {
     set res [dict get $kit $corner res]
@@ -283,6 +305,36 @@ proc mimga::sizing::main {argv} {
             $corner $design $form $vout_cm]
     }
 
+    # Gm mismatch with the bias core's own offsets, at the two corners
+    # that bound the window
+    set spread [dict create]
+    foreach name {ss_hot ff_cold} {
+        set values {}
+        for {set seed 1} {$seed <= [dict get $choices mismatch_seeds]} {incr seed} {
+            set corner [dict get $corners $name]
+            dict set corner seed $seed
+            set figures [mimga::sizing::stage_run [file join $folder run $name seed$seed] \
+                $corner $design $form $vout_cm]
+            lappend values [dict get $figures gm_ms]
+        }
+        dict set spread $name [mimga::sizing::relative_sigma $values]
+    }
+    set shrunk [mimga::sizing::shrink $window $spread $gm_low $gm_high]
+
+    # one more pass centres Gm in the window left after 3 sigma
+    set centre [expr {([dict get $shrunk low] + [dict get $shrunk high]) / 2.0}]
+    set gm_tt [expr {[dict get $runs tt gm_ms] * 1e-3}]
+    if {abs($gm_tt / $centre - 1) >= 0.003} {
+        set gm_target [expr {$gm_target * $centre / $gm_tt}]
+        set design [mimga::sizing::size_for $kit $choices $gm_target]
+        set runs [mimga::sizing::corner_runs $folder $corners $design $vout_cm $form]
+        set window [mimga::sizing::gm_window $runs $gm_low $gm_high]
+        set shrunk [mimga::sizing::shrink $window $spread $gm_low $gm_high]
+        puts [format "sizing: Gm(tt) %.4f mS centred in %.4f to %.4f mS after 3 sigma" \
+            [expr {[dict get $runs tt gm_ms]}] [expr {[dict get $shrunk low] * 1e3}] \
+            [expr {[dict get $shrunk high] * 1e3}]]
+    }
+
     # halves alone, collapse of the delivered current
     set halves [dict create]
     set collapse [dict create]
@@ -354,11 +406,15 @@ proc mimga::sizing::main {argv} {
         mimga::sizing::record rows ramp $name "vcm + ramp + peak" [format %.3f $vout_cm] \
             "<= [format %.3f $level]" [expr {$vout_cm <= $level}]
     }
+    set gm_tt [expr {[dict get $runs tt gm_ms] * 1e-3}]
+    mimga::sizing::record rows mismatch tt "Gm in the 3-sigma window" \
+        [format %.4f [expr {$gm_tt * 1e3}]] [format "%.4f to %.4f" [expr {[dict get $shrunk low] * 1e3}] \
+        [expr {[dict get $shrunk high] * 1e3}]] \
+        [expr {$gm_tt >= [dict get $shrunk low] && $gm_tt <= [dict get $shrunk high]}]
     mimga::sizing::headroom_checks rows $runs 1.8
     mimga::sizing::headroom_checks rows $low_runs [dict get $choices low_supply]
 
     # path SNDR at the tt point, with the row's least IIP3
-    set gm_tt [expr {[dict get $runs tt gm_ms] * 1e-3}]
     set sndr [mimga::sizing::sndr_peak [dict create gm $gm_tt \
         iip3_dbm [mimga::sizing::spec_limit $spec iip3 min] ti [dict get $choices ti] \
         cs [dict get $choices cs] temp 300.0 bits 10 \
@@ -366,22 +422,25 @@ proc mimga::sizing::main {argv} {
         vn_in_dbm_hz -174]]
 
     mimga::sizing::write_report [file join $folder report.txt] $design $table $rows \
-        $window $vout_cm $cs_low $sndr $kit
+        $window $vout_cm $cs_low $sndr $kit $spread
     mimga::sizing::write_params [file join $folder params.tcl] $design $table $vout_cm
-    return [list $design $rows]
+    return [list $design $rows $folder]
 }
 
 # ---------------------------------------------------------------------------
 # Output
 # ---------------------------------------------------------------------------
 
-proc mimga::sizing::write_report {path design table rows window vout_cm cs_low sndr kit} {
+proc mimga::sizing::write_report {path design table rows window vout_cm cs_low sndr kit spread} {
     set handle [open $path w]
     puts $handle "Gm stage sizing, written by sizing/sizing.tcl"
     puts $handle ""
     puts $handle [format "Gm window at tt: %.4f to %.4f mS (corner ratios %.3f to %.3f)" \
         [expr {[dict get $window low] * 1e3}] [expr {[dict get $window high] * 1e3}] \
         [dict get $window ratio_low] [dict get $window ratio_high]]
+    puts $handle [format "Gm mismatch sigma over %d seeds: %.2f %% at ss_hot, %.2f %% at ff_cold" \
+        [dict get $design mismatch_seeds] [expr {100 * [dict get $spread ss_hot]}] \
+        [expr {100 * [dict get $spread ff_cold]}]]
     puts $handle [format "Output level of least headroom: %.3f V, Cs at its low corner %.2f pF" \
         $vout_cm [expr {$cs_low * 1e12}]]
     puts $handle [format "Path SNDR peak at tt: %.1f dB at %.1f dBm" [dict get $sndr sndr_db] \
@@ -449,5 +508,5 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "sizing: headroom at 1.8 V fails: [join $failed {; }]"
         exit 1
     }
-    puts "sizing: wrote [file join [file dirname $here] build sizing params.tcl]"
+    puts "sizing: wrote [file join [lindex $result 2] params.tcl]"
 }

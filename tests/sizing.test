@@ -151,6 +151,23 @@ test window-order-b {the Gm window takes the extreme ratios, high corner first} 
     format "%.4f %.4f" [dict get $window low] [dict get $window high]
 } -result {0.4444 0.5000}
 
+test sigma-value {relative sigma of a known sample} -body {
+    format %.4f [mimga::sizing::relative_sigma {0.9 1.0 1.1}]
+} -result 0.1000
+
+test sigma-order {relative sigma does not depend on the order} -body {
+    expr {[mimga::sizing::relative_sigma {1.1 0.9 1.0}] == [mimga::sizing::relative_sigma {0.9 1.0 1.1}]}
+} -result 1
+
+test sigma-one {a single sample fails} -body {
+    mimga::sizing::relative_sigma {0.5}
+} -returnCodes error -result {sizing: a spread needs two samples or more}
+
+test shrink-bounds {3 sigma comes off each bound at its own corner} -body {
+    set shrunk [mimga::sizing::shrink {ratio_low 0.8 ratio_high 1.2} {ss_hot 0.01 ff_cold 0.02} 0.4 0.6]
+    format "%.4f %.4f" [dict get $shrunk low] [dict get $shrunk high]
+} -result {0.5155 0.4717}
+
 # ---------------------------------------------------------------------------
 # Script
 # ---------------------------------------------------------------------------

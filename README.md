@@ -15,8 +15,13 @@ project's root:
     make          # netlists and layouts of every listed cell, then sign-off
     make test     # the tcltest suites, closing on "N passed, N failed"
 
-`.ci/run` installs what the flow needs and runs both, then prints
-`signoff/pending` and its own elapsed time.
+`make` starts with `sizing/sizing.tcl`, which sizes the Gm stage from the
+specification and ngspice sweeps of the kit, and writes
+`build/sizing/params.tcl` and `build/sizing/report.txt`. The cell table
+takes its sized cells from that file. `make study` runs the comparison of
+the two output forms (about 30 two-tone transients), which is not part of
+the flow. `.ci/run` installs what the flow needs and runs `make test` and
+`make`, then prints `signoff/pending` and its own elapsed time.
 
 ## 2 Tools
 
@@ -28,7 +33,8 @@ open_pdks install that holds sky130A.
 | magic   | Cell generators in batch mode, GDS and .mag output         |
 | xschem  | Schematics and symbols, netlists for LVS                   |
 | klayout | Python module (`$PYTHON_EXE`), layout probes of the tests  |
-| tclsh   | Tcl 8.6 with tcltest, the test suites                      |
+| tclsh   | Tcl 8.6 with tcltest, the sizing script and the test suites |
+| ngspice | Kit sweeps and corner runs of the sizing script            |
 | signoff | Sign-off of DRC, LVS, extraction and the specification     |
 
 `signoff` is the project's sign-off command and is needed to run `make`.
@@ -71,11 +77,13 @@ listed cell at other values while designing.
 | Folder   | Contents                                                      |
 |----------|---------------------------------------------------------------|
 | mimga/   | Magic Tcl cell generators                                     |
+| sizing/  | Sizing script, its equations and the output-form study        |
 | layout/  | Cell table and the Magic build script                         |
 | xschem/  | Schematics, symbols and the netlisting script                 |
 | signoff/ | Sign-off configuration, the locked limits, the pending list   |
 | tests/   | tcltest suites, test inputs (cases) and planted faults        |
-| doc/     | Design review table                                           |
+| doc/     | Sizing study and design review table                          |
 
-The plan of work and the reasons behind the design are in the design
-review table, `doc/design_review.rst`.
+The sized point and the choice of the output form are described in
+`doc/sizing.rst`, and the findings that shaped the design in
+`doc/design_review.rst`.
