@@ -171,9 +171,9 @@ until then.
 ============================
 
 A second reading of the plan and the specification gave the four cases
-below. None of them could be simulated yet, because the blocks they
-concern are not built. Each is kept as a row of the pending list until its
-block and bench land.
+below. Cases C1, C2 and C4 concern blocks that are not built yet and could
+not be simulated. C3 was run on the sized stage of step 2. Each is kept as
+a row of the pending list until its block and bench land.
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +210,12 @@ block and bench land.
      - Project Monte Carlo rows for gm at ss_hot (lower limit) and ff_cold
        (upper limit), bias mismatch included, at 3 sigma, and the bias
        offset included in the sizing window.
-     - Not built yet (steps 2 and 4), ``plan:review:gm_mismatch``.
+     - Held. Twenty mismatch samples of the sized stage gave a Gm
+       sigma of 1.3 % (ss_hot) and 1.9 % (ff_cold) with a small bias core,
+       which left no Gm at tt that met both bounds at 3 sigma. The sizing
+       script now keeps 3 sigma from each bound, and a core of the input's
+       size brings the sigma to 0.9 % and 1.2 %. The Monte Carlo rows of
+       the gm bench come with step 4, ``plan:review:gm_mismatch``.
    * - C4
      - Magic's LEF blocks only drawn metal, so empty upper metal over the
        matched pairs stays open to a user's router, and the keep-out
@@ -219,3 +224,35 @@ block and bench land.
        each keep-out region with only the declared pins open, and a test
        checks the LEF against the keep-out description.
      - Not built yet (step 8), ``plan:review:lef_keepout``.
+
+3 Findings of the Sizing Step
+=============================
+
+The sizing runs of step 2 turned up the points below, which are not in the
+plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Row
+     - Finding
+     - Action
+   * - S1
+     - The res_array schematic drew one resistor of length units·l per
+       leg, with two heads where the layout has two per unit. lvs does not
+       compare resistor bodies, so it passed, while a schematic simulation
+       of a four-unit leg read about 430 Ω low of 1.5 kΩ.
+     - Every unit is now its own instance in the schematic. Covered by
+       ``tests/params.test`` (res-schematic) and the lvs check.
+   * - S2
+     - The kit's res_xhigh_po body is a voltage-dependent resistor, which
+       ngspice gives no thermal noise, so a 177 kΩ unit read 1/28 of its
+       noise current.
+     - Resistors in the noise path are res_high_po. res_xhigh_po is kept
+       only where its noise is common mode or shunted by the source.
+   * - S3
+     - The supply-rejection budget of R6 is missed. The tail's output
+       conductance passes 19 to 25 % of Gm·v_ripple.
+     - Attempt 1 recorded in ``doc/sizing.rst`` and
+       ``plan:sizing:ripple_budget``.
