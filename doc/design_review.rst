@@ -144,8 +144,10 @@ until then.
        least 10 pF), vcm near 0.2 V, and the mixer p-well on vcm.
      - The ramp check of the sizing report, against the level where the
        delivered current through a closed switch falls by 2 %, and
-       ``tests/equations.test`` (cm-ramp). iout_end_ratio of the droop
-       bench comes with step 6.
+       ``tests/equations.test`` (cm-ramp). The switch quad's isolated
+       p-well is its own port (``tests/quad.test``, quad-switches), so the
+       mixer can tie it to vcm. iout_end_ratio of the droop bench comes with
+       step 6.
    * - R15
      - At 1.62 V and -40 °C the pfet gate sits near 0.105 V, below the
        0.2 V rule.

@@ -15,6 +15,14 @@ namespace eval mimga {
         pfet_pair_shared  {generator pfet_pair schematic pfet_pair_shared params {mode shared}}
         res_array         {generator res_array schematic res_array        sized legs params {}}
         res_array_u6      {generator res_array schematic res_array        params {units 6}}
+        guard_ring        {generator guard_ring  schematic guard_ring_ptap  params {}}
+        guard_ring_wide   {generator guard_ring  schematic guard_ring_ptap  params {width 1.0 pitch 1.0 inner_w 20.0 inner_h 3.0}}
+        guard_ring_nwell  {generator guard_ring  schematic guard_ring_nwell params {kind nwell}}
+        guard_ring_nwell_wide {generator guard_ring schematic guard_ring_nwell params {kind nwell width 0.8 spacing 1.0 inner_w 12.0 inner_h 8.0}}
+        guard_ring_dnw    {generator guard_ring  schematic guard_ring_dnw   params {kind dnw}}
+        guard_ring_dnw_wide {generator guard_ring schematic guard_ring_dnw  params {kind dnw width 0.6 spacing 1.0 inner_w 16.0 inner_h 10.0}}
+        switch_quad       {generator switch_quad schematic switch_quad      params {}}
+        switch_quad_f8    {generator switch_quad schematic switch_quad      params {fingers 8 w 2.0}}
     }
     variable sized_file [file join $mimga_root build sizing params.tcl]
 }

@@ -227,3 +227,19 @@ proc mimga::tap_ring {kind x1 y1 x2 y2 {width 0.41}} {
     mimga::paint mcon [expr {$cx2 - 0.17}] [expr {$cy1 + $gap}] $cx2 [expr {$cy2 - $gap}]
     return [list $ox1 $oy1 $ox2 $oy2]
 }
+
+# met3-to-met4 via centred on (x, y); met3 gets 0.03 more along long
+proc mimga::via3 {x y {long x}} {
+    set half 0.16
+    mimga::paint via3 [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]
+    if {$long eq "x"} {
+        mimga::paint m3 [expr {$x - $half - 0.03}] [expr {$y - $half}] \
+            [expr {$x + $half + 0.03}] [expr {$y + $half}]
+    } else {
+        mimga::paint m3 [expr {$x - $half}] [expr {$y - $half - 0.03}] \
+            [expr {$x + $half}] [expr {$y + $half + 0.03}]
+    }
+    mimga::paint m4 [expr {$x - $half - 0.01}] [expr {$y - $half - 0.01}] \
+        [expr {$x + $half + 0.01}] [expr {$y + $half + 0.01}]
+}

@@ -9,12 +9,15 @@ file delete -force $folder
 file mkdir $folder
 
 # ---------------------------------------------------------------------------
-# Every listed cell
+# Every listed pair and resistor array
 # ---------------------------------------------------------------------------
 
 dict for {cell entry} $mimga::cells {
-    set params [mimga::cell_params $cell]
     set generator [dict get $entry generator]
+    if {$generator ni {pfet_pair res_array}} {
+        continue
+    }
+    set params [mimga::cell_params $cell]
 
     test build-$cell "$cell builds" -body {
         lindex [build_cell $cell $folder] 0

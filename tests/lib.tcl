@@ -88,3 +88,98 @@ proc probe {gds kind nets} {
     global env root
     exec $env(PYTHON_EXE) [file join $root tests probe_layout.py] $gds $kind {*}$nets
 }
+
+# Magic netlist of a built .mag; returns {ports devices} of its subcircuit
+proc extract_cell {mag spice} {
+    global env root
+    set env(MIMGA_MAG) $mag
+    set env(MIMGA_SPICE) $spice
+    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set status [catch {exec magic -dnull -noconsole -rcfile $rc \
+        [file join $root tests extract.tcl] </dev/null 2>@1} output]
+    unset env(MIMGA_MAG) env(MIMGA_SPICE)
+    if {$status != 0 || ![file readable $spice]} {
+        error "extraction of $mag failed: $output"
+    }
+    set handle [open $spice]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^\.subckt \S+ (.*)$} $text -> ports]} {
+        error "no .subckt in $spice"
+    }
+    set devices [regexp -all -inline -line {^[XxMmRrCcDd]\S* .*$} $text]
+    list $ports $devices
+}
+
+# ---------------------------------------------------------------------------
+# Ring probe
+# ---------------------------------------------------------------------------
+
+proc ring_probe {gds x y} {
+    global env root
+    exec $env(PYTHON_EXE) [file join $root tests probe_ring.py] $gds $x $y
+}
+
+# Faults of a ring probe against the closed rings expected per layer, as a
+# list: a layer with another count, a ring side with no contact, a line
+# not understood
+proc ring_faults {text expected} {
+    set faults {}
+    set seen {}
+    foreach line [split [string trim $text] \n] {
+        if {[regexp {^ring (\S+) ([0-9]+)$} $line -> layer count]} {
+            dict set seen $layer $count
+        } elseif {[regexp {^under dnwell ([0-9]+)$} $line -> count]} {
+            dict set seen under_dnwell $count
+        } elseif {[regexp {^contacts ([0-9]+) (\S+) ([0-9]+) ([0-9]+) ([0-9]+) ([0-9]+)$} \
+                $line -> index layer left right bottom top]} {
+            foreach side {left right bottom top} {
+                if {[set $side] == 0} {
+                    lappend faults "ring $index has no $layer on its $side side"
+                }
+            }
+        } else {
+            lappend faults "probe line not understood: '$line'"
+        }
+    }
+    dict for {layer count} $expected {
+        if {![dict exists $seen $layer]} {
+            lappend faults "no figure for $layer"
+        } elseif {[dict get $seen $layer] != $count} {
+            lappend faults "$layer: [dict get $seen $layer] closed, $count expected"
+        }
+    }
+    return $faults
+}
+
+# Total wiring capacitance of each net in an extracted netlist, fF
+proc net_caps {spice} {
+    set handle [open $spice]
+    set text [read $handle]
+    close $handle
+    set totals [dict create]
+    foreach {line a b value} [regexp -all -inline -line {^C\S* (\S+) (\S+) ([0-9.eE+-]+)f\s*$} $text] {
+        foreach net [list $a $b] {
+            if {![dict exists $totals $net]} {
+                dict set totals $net 0.0
+            }
+            dict set totals $net [expr {[dict get $totals $net] + $value}]
+        }
+    }
+    if {[dict size $totals] == 0} {
+        error "no capacitance in $spice"
+    }
+    return $totals
+}
+
+# Relative difference of two nets' capacitance; an absent net is an error
+proc cap_mismatch {caps first second} {
+    foreach net [list $first $second] {
+        if {![dict exists $caps $net]} {
+            error "no capacitance on $net"
+        }
+    }
+    set a [dict get $caps $first]
+    set b [dict get $caps $second]
+    expr {abs($a - $b) / max($a, $b)}
+}

@@ -165,7 +165,13 @@ test table-second-size {each generator is listed at two sizes} -body {
     dict for {cell entry} $mimga::cells {
         dict lappend sizes [dict get $entry generator] [mimga::cell_values $cell]
     }
-    dict map {generator list} $sizes {llength [lsort -unique $list]}
-} -match glob -result {pfet_pair [2-9] res_array [2-9]}
+    set single {}
+    dict for {generator list} $sizes {
+        if {[llength [lsort -unique $list]] < 2} {
+            lappend single $generator
+        }
+    }
+    list [dict keys $sizes] $single
+} -result {{pfet_pair res_array guard_ring switch_quad} {}}
 
 cleanupTests

@@ -53,6 +53,8 @@ a second size. Parameters are given as a Tcl key-value list.
 | pfet_pair  | w 2.0, l 0.5, fingers 4, dummies 1, mode split                                       | ga gb da db sa sb      |
 | pfet_pair  | mode shared                                                                          | ga gb da db s          |
 | res_array  | w 1.41, l 4.0, units 4, legs 2, pattern mirror, connect series, dummies 1, body VSS, tie VSS | a1 a2 b1 b2 VSS |
+| guard_ring | kind ptap, width 0.41, spacing 0.5, pitch 2.0, inner_w 6.0, inner_h 4.0, net VSS, well VDD, body body | VSS, VDD or VDD body |
+| switch_quad | w 4.0, l 0.15, fingers 4, dummies 1, body body, well VDD                            | ip in op on lo_p lo_n body VDD |
 
 pfet_pair places the two pfet_01v8 devices as A | B B | A. In split mode
 each quarter sits in its own n-well with a tap ring on its own source, so
@@ -61,6 +63,20 @@ share one n-well and one source net, for mirror pairs. Dummy gates at each
 end of every strip are tied to the body. fingers counts the fingers of one
 device and must be a multiple of 4, because every quarter starts and ends
 on a source.
+
+guard_ring draws a closed tap ring around a box, contacted to met1 on
+every side by contact bars at the given pitch: a p-tap ring on the
+substrate net (ptap), an n-tap ring in its own n-well band (nwell), or a
+deep n-well under the box with an n-well ring over its edge and a p-tap
+ring on the isolated p-well inside (dnw). The other generators call it for
+their own rings.
+
+switch_quad places the four nfet_01v8 switches of a double-balanced mixer
+(ip to op and in to on on lo_p, ip to on and in to op on lo_n) in two rows
+inside one deep n-well. The second row is the first turned by 180 degrees,
+so each phase drives one switch in each row and both phases see the same
+wiring. The isolated p-well is its own port (body), tied through its p-tap
+ring, and the deep n-well ring is on well.
 
 res_array draws res_high_po units of one of the kit's widths in a row,
 ordered a b b a (mirror) or a b a b (alternate), with their units in series
