@@ -12,8 +12,10 @@ namespace eval mimga::sizing {
     # Design choices; every kit figure comes from the sweeps below
     variable choices {
         form            C
-        finger_w        8.0
+        finger_w        12.0
         l_in            0.5
+        l_tail          1.0
+        l_core          0.5
         gm_id_in        15.0
         v_rs            0.2
         res_w           2.85
@@ -23,7 +25,7 @@ namespace eval mimga::sizing {
         replica_divider 4
         rb_units        2
         pull_units      2
-        v_gate          0.35
+        v_gate          0.65
         nfet_w          8.0
         nfet_l          1.0
         nfet_fingers    2

@@ -8,10 +8,16 @@ namespace eval mimga::sizing {}
 # Netlist
 # ---------------------------------------------------------------------------
 
-proc mimga::sizing::pfet {name d g s b fingers design} {
+# A pfet of the given fingers at length l_in, or of fingers scaled by
+# length / l_in at that length, which keeps its W/L
+proc mimga::sizing::pfet {name d g s b fingers design {length ""}} {
     set w [dict get $design finger_w]
+    if {$length eq ""} {
+        set length [dict get $design l_in]
+    }
+    set fingers [expr {int(round($fingers * $length / [dict get $design l_in]))}]
     format "%s %s %s %s %s sky130_fd_pr__pfet_01v8 w=%.3f l=%.3f nf=%d" \
-        $name $d $g $s $b [expr {$w * $fingers}] [dict get $design l_in] $fingers
+        $name $d $g $s $b [expr {$w * $fingers}] $length $fingers
 }
 
 # Series chain of equal res_high_po units between a and b, one instance a
@@ -39,8 +45,8 @@ proc mimga::sizing::stage_netlist {design form} {
     set lines [list ".subckt gm_core VDD VSS inp inn outp outn"]
 
     # constant-gm core, bodies on sources
-    lappend lines [mimga::sizing::pfet xb1 vbp vbp VDD VDD $f_b $design]
-    lappend lines [mimga::sizing::pfet xb2 nb vbp xs xs [expr {$k * $f_b}] $design]
+    lappend lines [mimga::sizing::pfet xb1 vbp vbp VDD VDD $f_b $design [dict get $design l_core]]
+    lappend lines [mimga::sizing::pfet xb2 nb vbp xs xs [expr {$k * $f_b}] $design [dict get $design l_core]]
     lappend lines [mimga::sizing::chain rb VDD xs [dict get $design rb_units] [dict get $design rb_l] $res_w]
     lappend lines [format "xn1 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=%.3f l=%.3f nf=%d" \
         [dict get $design nfet_w] [dict get $design nfet_l] [dict get $design nfet_fingers]]
@@ -53,7 +59,7 @@ proc mimga::sizing::stage_netlist {design form} {
         [dict get $design filter_cap_w] [dict get $design filter_cap_l]]
 
     # tail, legs and input pair
-    lappend lines [mimga::sizing::pfet xt tail vbt VDD VDD [expr {2 * $f_in}] $design]
+    lappend lines [mimga::sizing::pfet xt tail vbt VDD VDD [expr {2 * $f_in}] $design [dict get $design l_tail]]
     lappend lines [mimga::sizing::chain rsa tail sa [dict get $design rs_units] [dict get $design rs_l] $res_w]
     lappend lines [mimga::sizing::chain rsb tail sb [dict get $design rs_units] [dict get $design rs_l] $res_w]
     lappend lines [mimga::sizing::pfet xma outp inp sa sa $f_in $design]
@@ -61,7 +67,7 @@ proc mimga::sizing::stage_netlist {design form} {
 
     # replica of one half, diode connected and pulled down to VSS
     set ratio [expr {$f_in / $f_r}]
-    lappend lines [mimga::sizing::pfet xrt rtail vbt VDD VDD $f_r $design]
+    lappend lines [mimga::sizing::pfet xrt rtail vbt VDD VDD $f_r $design [dict get $design l_tail]]
     lappend lines [mimga::sizing::chain rr rtail rs [expr {$ratio * [dict get $design rs_units]}] \
         [dict get $design rs_l] $res_w]
     lappend lines [mimga::sizing::pfet xrm vg vg rs rs $f_r $design]
