@@ -23,6 +23,8 @@ namespace eval mimga {
         guard_ring_dnw_wide {generator guard_ring schematic guard_ring_dnw  params {kind dnw width 0.6 spacing 1.0 inner_w 16.0 inner_h 10.0}}
         switch_quad       {generator switch_quad schematic switch_quad      params {}}
         switch_quad_f8    {generator switch_quad schematic switch_quad      params {fingers 8 w 2.0}}
+        mim_array         {generator mim_array   schematic mim_array        params {}}
+        mim_array_c2      {generator mim_array   schematic mim_array        params {caps 2 units 8 w 8 l 8}}
     }
     variable sized_file [file join $mimga_root build sizing params.tcl]
 }

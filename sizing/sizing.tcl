@@ -14,7 +14,7 @@ namespace eval mimga::sizing {
         form            C
         finger_w        12.0
         l_in            0.5
-        l_tail          1.0
+        l_tail          0.5
         l_core          0.5
         gm_id_in        15.0
         v_rs            0.2
@@ -25,7 +25,7 @@ namespace eval mimga::sizing {
         replica_divider 4
         rb_units        2
         pull_units      2
-        v_gate          0.65
+        v_gate          0.35
         nfet_w          8.0
         nfet_l          1.0
         nfet_fingers    2
@@ -49,7 +49,7 @@ namespace eval mimga::sizing {
         current_fall    0.02
         gm_sigma_delta  0.005
         low_supply      1.62
-        iterations      5
+        iterations      6
         mismatch_seeds  20
     }
 }
@@ -284,9 +284,10 @@ proc mimga::sizing::main {argv} {
         set gm_tt [expr {[dict get $runs tt gm_ms] * 1e-3}]
         set headroom [mimga::sizing::least_headroom $choices $runs $cs_low]
         set moved [expr {abs([dict get $headroom level] - $vout_cm)}]
-        puts [format "sizing pass %d: Gm(tt) %.4f mS in %.4f to %.4f mS, vout_cm %.3f V" $pass \
-            [expr {$gm_tt * 1e3}] [expr {[dict get $window low] * 1e3}] \
-            [expr {[dict get $window high] * 1e3}] $vout_cm]
+        puts [format "sizing pass %d: Gm(tt) %.4f mS in %.4f to %.4f mS, vout_cm %.3f V, current %.1f %% of sized" \
+            $pass [expr {$gm_tt * 1e3}] [expr {[dict get $window low] * 1e3}] \
+            [expr {[dict get $window high] * 1e3}] $vout_cm \
+            [expr {100.0 * [dict get $runs tt id_in] / [dict get $design expected current]}]]
         set vout_cm [dict get $headroom level]
         if {abs($gm_tt / $centre - 1) < 0.003 && $moved < 0.02} {
             break

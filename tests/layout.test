@@ -9,12 +9,12 @@ file delete -force $folder
 file mkdir $folder
 
 # ---------------------------------------------------------------------------
-# Every listed pair and resistor array
+# Every listed pair, resistor array and MIM array
 # ---------------------------------------------------------------------------
 
 dict for {cell entry} $mimga::cells {
     set generator [dict get $entry generator]
-    if {$generator ni {pfet_pair res_array}} {
+    if {$generator ni {pfet_pair res_array mim_array}} {
         continue
     }
     set params [mimga::cell_params $cell]
@@ -26,6 +26,8 @@ dict for {cell entry} $mimga::cells {
     set gds [file join $folder gds $cell.gds]
     if {$generator eq "pfet_pair"} {
         set probe_args [list pair {ga gb}]
+    } elseif {$generator eq "mim_array"} {
+        set probe_args [list mim [mimga::mim_array_caps $params]]
     } else {
         set probe_args [list res [lmap leg [mimga::res_array_legs $params] {string cat $leg 1}]]
     }

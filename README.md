@@ -55,6 +55,7 @@ a second size. Parameters are given as a Tcl key-value list.
 | res_array  | w 1.41, l 4.0, units 4, legs 2, pattern mirror, connect series, dummies 1, body VSS, tie VSS | a1 a2 b1 b2 VSS |
 | guard_ring | kind ptap, width 0.41, spacing 0.5, pitch 2.0, inner_w 6.0, inner_h 4.0, net VSS, well VDD, body body | VSS, VDD or VDD body |
 | switch_quad | w 4.0, l 0.15, fingers 4, dummies 1, body body, well VDD                            | ip in op on lo_p lo_n body VDD |
+| mim_array  | w 10, l 10, caps 4, units 4, dummies 1, bottom VSS                                   | c1 .. c4 VSS           |
 
 pfet_pair places the two pfet_01v8 devices as A | B B | A. In split mode
 each quarter sits in its own n-well with a tap ring on its own source, so
@@ -77,6 +78,13 @@ inside one deep n-well. The second row is the first turned by 180 degrees,
 so each phase drives one switch in each row and both phases see the same
 wiring. The isolated p-well is its own port (body), tied through its p-tap
 ring, and the deep n-well ring is on well.
+
+mim_array draws cap_mim_m3_1 units in rows, each capacitor's units placed
+in pairs point-symmetric about the array centre, so that every capacitor
+has its centroid there. Each top plate reaches its own metal4 track and a
+metal5 trunk, all of equal length, and the bottom plates share one metal3
+plane on the bottom net. Rings of dummy units, tied to the bottom net,
+surround the array.
 
 res_array draws res_high_po units of one of the kit's widths in a row,
 ordered a b b a (mirror) or a b a b (alternate), with their units in series
