@@ -78,7 +78,7 @@ until then.
      - Budget of sigma at most 5·10⁻⁴, from tail ripple and Gm mismatch,
        and mismatch judged at ss_hot and ff_cold too.
      - The ripple check of the sizing report, which misses the budget at
-       four corners (``plan:sizing:ripple_budget``, attempt 1), and
+       three corners after three attempts (``plan:sizing:ripple_budget``), and
        ``tests/equations.test`` (ripple). The psrr_mc rows come with
        step 5.
    * - R7
@@ -214,9 +214,9 @@ a row of the pending list until its block and bench land.
        offset included in the sizing window.
      - Held. Twenty mismatch samples of the sized stage gave a Gm
        sigma of 1.3 % (ss_hot) and 1.9 % (ff_cold) with a small bias core,
-       which left no Gm at tt that met both bounds at 3 sigma. The sizing
-       script now keeps 3 sigma from each bound, and a core of the input's
-       size brings the sigma to 0.9 % and 1.2 %. The Monte Carlo rows of
+       which left a window of only 0.4818 to 0.4850 mS at 3 sigma. The
+       sizing script now keeps 3 sigma from each bound, and a core of the
+       input's size brings the sigma to 0.95 % and 1.32 %. The Monte Carlo rows of
        the gm bench come with step 4, ``plan:review:gm_mismatch``.
    * - C4
      - Magic's LEF blocks only drawn metal, so empty upper metal over the
@@ -227,11 +227,11 @@ a row of the pending list until its block and bench land.
        checks the LEF against the keep-out description.
      - Not built yet (step 8), ``plan:review:lef_keepout``.
 
-3 Findings of the Sizing Step
-=============================
+3 Findings of the Sizing and Primitive Steps
+=============================================
 
-The sizing runs of step 2 turned up the points below, which are not in the
-plan.
+The sizing runs of step 2 and the primitives of step 3 turned up the points
+below, which are not in the plan.
 
 .. list-table::
    :header-rows: 1
@@ -255,6 +255,23 @@ plan.
        only where its noise is common mode or shunted by the source.
    * - S3
      - The supply-rejection budget of R6 is missed. The tail's output
-       conductance passes 19 to 25 % of Gm·v_ripple.
-     - Attempt 1 recorded in ``doc/sizing.rst`` and
-       ``plan:sizing:ripple_budget``.
+       conductance passes 18 to 23 % of Gm·v_ripple.
+     - Three attempts recorded in ``doc/sizing.rst``, section 4. The row
+       stays open in ``plan:sizing:ripple_budget`` with its best figure.
+   * - S4
+     - signoff's lvs refuses a cell whose schematic holds no device, so the
+       six guard-ring cells cannot pass it.
+     - Listed as a ``tool:`` row. ``tests/ring.test`` extracts each ring
+       with Magic (its ports and no device) and checks on the GDS that every
+       ring is closed and contacted on all four sides.
+   * - S5
+     - The switch-quad dummies first had their gates on the body and their
+       diffusion on the input, and lvs counted them as devices, because it
+       drops only dummies whose drain, gate and source share one net.
+     - Each dummy gate is tied to the input stripes beside it, so every
+       dummy is shorted. Covered by the lvs check of both quads.
+   * - S6
+     - Single contact squares around a deep n-well ring split every plane
+       into small tiles and took the quad's .mag to 56 to 61 KB.
+     - Rings are contacted by bars at the pitch, which Magic cuts into
+       squares in the GDS. Covered by the view-size tests.
