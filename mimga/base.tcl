@@ -164,70 +164,6 @@ proc mimga::via2 {x y} {
         [expr {$x + $half + 0.03}] [expr {$y + $half + 0.03}]
 }
 
-# ---------------------------------------------------------------------------
-# Tap ring
-# ---------------------------------------------------------------------------
-
-# Closed tap ring outside the box x1 y1 x2 y2, contacted to met1 all round.
-# kind is n (n-tap in n-well) or p (p-tap in substrate). Returns the outer box.
-proc mimga::tap_ring {kind x1 y1 x2 y2 {width 0.41}} {
-    if {$kind eq "n"} {
-        set diff nsubdiff
-        set cont nsc
-    } else {
-        set diff psubdiff
-        set cont psc
-    }
-    set ox1 [expr {$x1 - $width}]
-    set oy1 [expr {$y1 - $width}]
-    set ox2 [expr {$x2 + $width}]
-    set oy2 [expr {$y2 + $width}]
-    set sides [list \
-        [list $ox1 $oy1 $ox2 $y1] \
-        [list $ox1 $y2 $ox2 $oy2] \
-        [list $ox1 $y1 $x1 $y2] \
-        [list $x2 $y1 $ox2 $y2]]
-    foreach side $sides {
-        mimga::paint $diff {*}$side
-    }
-
-    # contact strip in the middle of the ring
-    set inset [expr {($width - 0.17) / 2.0}]
-    set cx1 [expr {$ox1 + $inset}]
-    set cy1 [expr {$oy1 + $inset}]
-    set cx2 [expr {$ox2 - $inset}]
-    set cy2 [expr {$oy2 - $inset}]
-    set strips [list \
-        [list $cx1 $cy1 $cx2 [expr {$cy1 + 0.17}]] \
-        [list $cx1 [expr {$cy2 - 0.17}] $cx2 $cy2] \
-        [list $cx1 $cy1 [expr {$cx1 + 0.17}] $cy2] \
-        [list [expr {$cx2 - 0.17}] $cy1 $cx2 $cy2]]
-    foreach strip $strips {
-        mimga::paint $cont {*}$strip
-    }
-    foreach strip $strips {
-        lassign $strip sx1 sy1 sx2 sy2
-        mimga::paint li [expr {$sx1 - 0.08}] [expr {$sy1 - 0.08}] \
-            [expr {$sx2 + 0.08}] [expr {$sy2 + 0.08}]
-    }
-
-    # met1 over the strip; mcon held back from the corners
-    set mx1 [expr {$cx1 - 0.06}]
-    set my1 [expr {$cy1 - 0.06}]
-    set mx2 [expr {$cx2 + 0.06}]
-    set my2 [expr {$cy2 + 0.06}]
-    mimga::paint m1 $mx1 $my1 $mx2 [expr {$my1 + 0.29}]
-    mimga::paint m1 $mx1 [expr {$my2 - 0.29}] $mx2 $my2
-    mimga::paint m1 $mx1 $my1 [expr {$mx1 + 0.29}] $my2
-    mimga::paint m1 [expr {$mx2 - 0.29}] $my1 $mx2 $my2
-    set gap 0.4
-    mimga::paint mcon [expr {$cx1 + $gap}] $cy1 [expr {$cx2 - $gap}] [expr {$cy1 + 0.17}]
-    mimga::paint mcon [expr {$cx1 + $gap}] [expr {$cy2 - 0.17}] [expr {$cx2 - $gap}] $cy2
-    mimga::paint mcon $cx1 [expr {$cy1 + $gap}] [expr {$cx1 + 0.17}] [expr {$cy2 - $gap}]
-    mimga::paint mcon [expr {$cx2 - 0.17}] [expr {$cy1 + $gap}] $cx2 [expr {$cy2 - $gap}]
-    return [list $ox1 $oy1 $ox2 $oy2]
-}
-
 # met3-to-met4 via centred on (x, y); met3 gets 0.03 more along long
 proc mimga::via3 {x y {long x}} {
     set half 0.16
@@ -242,4 +178,71 @@ proc mimga::via3 {x y {long x}} {
     }
     mimga::paint m4 [expr {$x - $half - 0.01}] [expr {$y - $half - 0.01}] \
         [expr {$x + $half + 0.01}] [expr {$y + $half + 0.01}]
+}
+
+# ---------------------------------------------------------------------------
+# Tap ring
+# ---------------------------------------------------------------------------
+
+# Closed tap ring of the given width outside the box x1 y1 x2 y2, with
+# licon and mcon bars at the pitch along every side, or one bar a side
+# where no pitch is given, and closed li and met1 bands. kind is n (n-tap)
+# or p (p-tap). Returns the outer box.
+proc mimga::tap_ring {kind x1 y1 x2 y2 {width 0.41} {pitch ""}} {
+    set contact 0.17
+    set li_over 0.08
+    set m1_width 0.29
+    set diff [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
+    set cont [expr {$kind eq "n" ? "nsc" : "psc"}]
+    set ox1 [expr {$x1 - $width}]
+    set oy1 [expr {$y1 - $width}]
+    set ox2 [expr {$x2 + $width}]
+    set oy2 [expr {$y2 + $width}]
+    foreach side [list [list $ox1 $oy1 $ox2 $y1] [list $ox1 $y2 $ox2 $oy2] \
+            [list $ox1 $y1 $x1 $y2] [list $x2 $y1 $ox2 $y2]] {
+        mimga::paint $diff {*}$side
+    }
+
+    # centre line of the ring, and the closed li and met1 bands on it
+    set half [expr {$width / 2.0}]
+    set cx1 [expr {$x1 - $half}]
+    set cy1 [expr {$y1 - $half}]
+    set cx2 [expr {$x2 + $half}]
+    set cy2 [expr {$y2 + $half}]
+    foreach {layer band} [list li [expr {$contact / 2.0 + $li_over}] m1 [expr {$m1_width / 2.0}]] {
+        mimga::paint $layer [expr {$cx1 - $band}] [expr {$cy1 - $band}] [expr {$cx2 + $band}] [expr {$cy1 + $band}]
+        mimga::paint $layer [expr {$cx1 - $band}] [expr {$cy2 - $band}] [expr {$cx2 + $band}] [expr {$cy2 + $band}]
+        mimga::paint $layer [expr {$cx1 - $band}] [expr {$cy1 - $band}] [expr {$cx1 + $band}] [expr {$cy2 + $band}]
+        mimga::paint $layer [expr {$cx2 - $band}] [expr {$cy1 - $band}] [expr {$cx2 + $band}] [expr {$cy2 + $band}]
+    }
+
+    # contact bars at the pitch along each side, clear of the corners.
+    # Magic cuts each bar into licon and mcon squares in the GDS; bars keep
+    # the .mag small where single squares would split every plane.
+    set gap 0.4
+    set h [expr {$contact / 2.0}]
+    foreach {ax ay bx by} [list $cx1 $cy1 $cx2 $cy1  $cx1 $cy2 $cx2 $cy2 \
+            $cx1 $cy1 $cx1 $cy2  $cx2 $cy1 $cx2 $cy2] {
+        set length [expr {hypot($bx - $ax, $by - $ay)}]
+        set usable [expr {$length - 2 * 0.4}]
+        if {$pitch eq ""} {
+            set side_pitch [expr {$usable + $gap}]
+        } else {
+            set side_pitch $pitch
+        }
+        set count [expr {max(1, int(floor(($usable + $gap) / $side_pitch)))}]
+        set bar [expr {min($side_pitch - $gap, $usable)}]
+        set start [expr {($length - ($count * $side_pitch - $gap)) / 2.0}]
+        for {set i 0} {$i < $count} {incr i} {
+            set from [expr {$start + $i * $side_pitch}]
+            set to [expr {$from + $bar}]
+            set dx [expr {($bx - $ax) / $length}]
+            set dy [expr {($by - $ay) / $length}]
+            set box [list [expr {$ax + $dx * $from - abs($dy) * $h}] [expr {$ay + $dy * $from - abs($dx) * $h}] \
+                [expr {$ax + $dx * $to + abs($dy) * $h}] [expr {$ay + $dy * $to + abs($dx) * $h}]]
+            mimga::paint $cont {*}$box
+            mimga::paint mcon {*}$box
+        }
+    }
+    list $ox1 $oy1 $ox2 $oy2
 }

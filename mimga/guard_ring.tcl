@@ -66,70 +66,10 @@ proc mimga::guard_ring_ports {params} {
 # ---------------------------------------------------------------------------
 
 namespace eval mimga::ring {
-    variable contact 0.17
-    variable li_over 0.08
-    variable m1_width 0.29
     variable tap_well 0.18
     variable dnw_inside 1.03
     variable dnw_outside 0.4
     variable pwell_gap 0.6
-}
-
-# Tap ring of width w whose inner edge is x1 y1 x2 y2, with licon and mcon
-# bars at the given pitch along every side and closed li and met1 bands.
-# kind is n or p. Returns the outer box.
-proc mimga::ring::tap {kind x1 y1 x2 y2 width pitch} {
-    variable contact
-    variable li_over
-    variable m1_width
-    set diff [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
-    set cont [expr {$kind eq "n" ? "nsc" : "psc"}]
-    set ox1 [expr {$x1 - $width}]
-    set oy1 [expr {$y1 - $width}]
-    set ox2 [expr {$x2 + $width}]
-    set oy2 [expr {$y2 + $width}]
-    foreach side [list [list $ox1 $oy1 $ox2 $y1] [list $ox1 $y2 $ox2 $oy2] \
-            [list $ox1 $y1 $x1 $y2] [list $x2 $y1 $ox2 $y2]] {
-        mimga::paint $diff {*}$side
-    }
-
-    # centre line of the ring, and the closed li and met1 bands on it
-    set half [expr {$width / 2.0}]
-    set cx1 [expr {$x1 - $half}]
-    set cy1 [expr {$y1 - $half}]
-    set cx2 [expr {$x2 + $half}]
-    set cy2 [expr {$y2 + $half}]
-    foreach {layer band} [list li [expr {$contact / 2.0 + $li_over}] m1 [expr {$m1_width / 2.0}]] {
-        mimga::paint $layer [expr {$cx1 - $band}] [expr {$cy1 - $band}] [expr {$cx2 + $band}] [expr {$cy1 + $band}]
-        mimga::paint $layer [expr {$cx1 - $band}] [expr {$cy2 - $band}] [expr {$cx2 + $band}] [expr {$cy2 + $band}]
-        mimga::paint $layer [expr {$cx1 - $band}] [expr {$cy1 - $band}] [expr {$cx1 + $band}] [expr {$cy2 + $band}]
-        mimga::paint $layer [expr {$cx2 - $band}] [expr {$cy1 - $band}] [expr {$cx2 + $band}] [expr {$cy2 + $band}]
-    }
-
-    # contact bars at the pitch along each side, clear of the corners.
-    # Magic cuts each bar into licon and mcon squares in the GDS; bars keep
-    # the .mag small where single squares would split every plane.
-    set gap 0.4
-    set h [expr {$contact / 2.0}]
-    foreach {ax ay bx by} [list $cx1 $cy1 $cx2 $cy1  $cx1 $cy2 $cx2 $cy2 \
-            $cx1 $cy1 $cx1 $cy2  $cx2 $cy1 $cx2 $cy2] {
-        set length [expr {hypot($bx - $ax, $by - $ay)}]
-        set usable [expr {$length - 2 * 0.4}]
-        set count [expr {max(1, int(floor(($usable + $gap) / $pitch)))}]
-        set bar [expr {min($pitch - $gap, $usable)}]
-        set start [expr {($length - ($count * $pitch - $gap)) / 2.0}]
-        for {set i 0} {$i < $count} {incr i} {
-            set from [expr {$start + $i * $pitch}]
-            set to [expr {$from + $bar}]
-            set dx [expr {($bx - $ax) / $length}]
-            set dy [expr {($by - $ay) / $length}]
-            set box [list [expr {$ax + $dx * $from - abs($dy) * $h}] [expr {$ay + $dy * $from - abs($dx) * $h}] \
-                [expr {$ax + $dx * $to + abs($dy) * $h}] [expr {$ay + $dy * $to + abs($dx) * $h}]]
-            mimga::paint $cont {*}$box
-            mimga::paint mcon {*}$box
-        }
-    }
-    list $ox1 $oy1 $ox2 $oy2
 }
 
 # Ring of the given kind around the box x1 y1 x2 y2. Returns a dict with
@@ -150,11 +90,11 @@ proc mimga::ring::draw {params x1 y1 x2 y2} {
 
     switch -- [dict get $params kind] {
         ptap {
-            set outer [mimga::ring::tap p $ix1 $iy1 $ix2 $iy2 $width $pitch]
+            set outer [mimga::tap_ring p $ix1 $iy1 $ix2 $iy2 $width $pitch]
             return [dict create outer $outer]
         }
         nwell {
-            set outer [mimga::ring::tap n $ix1 $iy1 $ix2 $iy2 $width $pitch]
+            set outer [mimga::tap_ring n $ix1 $iy1 $ix2 $iy2 $width $pitch]
             set extra [mimga::ring::well_extra $width]
             mimga::ring::band nwell $ix1 $iy1 $ix2 $iy2 -$extra [expr {$width + $extra}]
             return [dict create outer [mimga::ring::grow $outer $extra]]
@@ -162,12 +102,12 @@ proc mimga::ring::draw {params x1 y1 x2 y2} {
         dnw {
             # p-tap ring on the isolated p-well, then the n-well band over
             # the deep n-well edge with its n-tap ring in the middle
-            set body [mimga::ring::tap p $ix1 $iy1 $ix2 $iy2 $width $pitch]
+            set body [mimga::tap_ring p $ix1 $iy1 $ix2 $iy2 $width $pitch]
             set well_in [mimga::ring::grow $body $pwell_gap]
             set band [expr {max($dnw_inside + $dnw_outside + 0.2, $width + 2 * $tap_well)}]
             set edge [expr {($band - $width) / 2.0}]
             set tap_in [mimga::ring::grow $well_in $edge]
-            mimga::ring::tap n {*}$tap_in $width $pitch
+            mimga::tap_ring n {*}$tap_in $width $pitch
             mimga::ring::band nwell {*}$well_in 0 $band
             set dnw [mimga::ring::grow $well_in [expr {$band - $dnw_outside - 0.1}]]
             mimga::paint dnwell {*}$dnw
