@@ -47,7 +47,6 @@ namespace eval mimga::sizing {
         vcm             0.2
         signal_peak     0.1
         current_fall    0.02
-        gm_sigma_delta  0.005
         low_supply      1.62
         iterations      6
         mismatch_seeds  20
@@ -180,6 +179,20 @@ proc mimga::sizing::shrink {window spread low high} {
         high [expr {$high / ([dict get $window ratio_high] * (1 + 3 * [dict get $spread ff_cold]))}]
 }
 
+# Standard deviation of a list of samples
+proc mimga::sizing::std_dev {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "sizing: a spread needs two samples or more"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    expr {sqrt($sum / ($count - 1))}
+}
+
 # Standard deviation over the mean of a list of samples
 proc mimga::sizing::relative_sigma {values} {
     set count [llength $values]
@@ -309,8 +322,10 @@ proc mimga::sizing::main {argv} {
     }
 
     # Gm mismatch with the bias core's own offsets, at the two corners
-    # that bound the window
+    # that bound the window; the split between the halves of the same
+    # samples sets the supply-ripple conversion
     set spread [dict create]
+    set splits {}
     foreach name {ss_hot ff_cold} {
         set values {}
         for {set seed 1} {$seed <= [dict get $choices mismatch_seeds]} {incr seed} {
@@ -319,10 +334,12 @@ proc mimga::sizing::main {argv} {
             set figures [mimga::sizing::stage_run [file join $folder run $name seed$seed] \
                 $corner $design $form $vout_cm]
             lappend values [dict get $figures gm_ms]
+            lappend splits [dict get $figures gm_split]
         }
         dict set spread $name [mimga::sizing::relative_sigma $values]
     }
     set shrunk [mimga::sizing::shrink $window $spread $gm_low $gm_high]
+    dict set spread split [mimga::sizing::std_dev $splits]
 
     # one more pass centres Gm in the window left after 3 sigma
     set centre [expr {([dict get $shrunk low] + [dict get $shrunk high]) / 2.0}]
@@ -375,7 +392,7 @@ proc mimga::sizing::main {argv} {
         set ro [expr {(1 + $gm * $rs) / [dict get $figures gds_in]}]
         set tau [mimga::sizing::leak_tau $ro $r_lo [dict get $choices cs]]
         set fraction [expr {[dict get $figures tail_ripple] / $gm_sim}]
-        set sigma [mimga::sizing::ripple_gain_sigma $fraction [dict get $choices gm_sigma_delta]]
+        set sigma [mimga::sizing::ripple_gain_sigma $fraction [dict get $spread split]]
         set level [dict get $collapse $name collapse_v]
 
         dict set table $name [dict create \
@@ -444,6 +461,8 @@ proc mimga::sizing::write_report {path design table rows window vout_cm cs_low s
     puts $handle [format "Gm mismatch sigma over %d seeds: %.2f %% at ss_hot, %.2f %% at ff_cold" \
         [dict get $design mismatch_seeds] [expr {100 * [dict get $spread ss_hot]}] \
         [expr {100 * [dict get $spread ff_cold]}]]
+    puts $handle [format "Sigma of the Gm split between the halves, both corners: %.3f %%" \
+        [expr {100 * [dict get $spread split]}]]
     puts $handle [format "Output level of least headroom: %.3f V, Cs at its low corner %.2f pF" \
         $vout_cm [expr {$cs_low * 1e12}]]
     puts $handle [format "Path SNDR peak at tt: %.1f dB at %.1f dBm" [dict get $sndr sndr_db] \

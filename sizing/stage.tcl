@@ -149,6 +149,9 @@ proc mimga::sizing::stage_bench {design form vout_cm} {
         "let gm = abs(i(vpp) - i(vpn))" \
         "meas ac gm10 find gm at=10e6" \
         "let gm_ms = gm10 * 1000" "print gm_ms" \
+        "let gmp = abs(i(vpp))" "let gmn = abs(i(vpn))" \
+        "meas ac gmp10 find gmp at=10e6" "meas ac gmn10 find gmn at=10e6" \
+        "let gm_split = (gmp10 - gmn10) / (gmp10 + gmn10) * 2" "print gm_split" \
         "let band = abs(20 * log10(gm / gm10)) - 3" \
         "let edge = 20000" "let k = 0" \
         "while k < length(band)" \
@@ -174,7 +177,7 @@ proc mimga::sizing::stage_bench {design form vout_cm} {
 proc mimga::sizing::stage_run {folder corner design form vout_cm} {
     set figures [mimga::sizing::spice_run $folder stage_$form $corner \
         [mimga::sizing::stage_bench $design $form $vout_cm]]
-    set keys {gm_ms bw_mhz idd_ma in_pa tail_ripple v_gate v_tail v_source v_out id_in gm_in gds_in}
+    set keys {gm_ms gm_split bw_mhz idd_ma in_pa tail_ripple v_gate v_tail v_source v_out id_in gm_in gds_in}
     foreach device [mimga::sizing::stage_devices] {
         lappend keys margin_$device
     }

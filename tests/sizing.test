@@ -163,6 +163,18 @@ test sigma-one {a single sample fails} -body {
     mimga::sizing::relative_sigma {0.5}
 } -returnCodes error -result {sizing: a spread needs two samples or more}
 
+test std-value {standard deviation of a known sample} -body {
+    format %.4f [mimga::sizing::std_dev {-0.001 0.0 0.001}]
+} -result 0.0010
+
+test std-order {standard deviation does not depend on the order} -body {
+    expr {[mimga::sizing::std_dev {0.001 -0.001 0.0}] == [mimga::sizing::std_dev {-0.001 0.0 0.001}]}
+} -result 1
+
+test std-one {a single sample fails} -body {
+    mimga::sizing::std_dev {0.5}
+} -returnCodes error -result {sizing: a spread needs two samples or more}
+
 test shrink-bounds {3 sigma comes off each bound at its own corner} -body {
     set shrunk [mimga::sizing::shrink {ratio_low 0.8 ratio_high 1.2} {ss_hot 0.01 ff_cold 0.02} 0.4 0.6]
     format "%.4f %.4f" [dict get $shrunk low] [dict get $shrunk high]
