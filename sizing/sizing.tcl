@@ -195,16 +195,8 @@ proc mimga::sizing::std_dev {values} {
 
 # Standard deviation over the mean of a list of samples
 proc mimga::sizing::relative_sigma {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        error "sizing: a spread needs two samples or more"
-    }
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    expr {sqrt($sum / ($count - 1)) / $mean}
+    set sigma [mimga::sizing::std_dev $values]
+    expr {$sigma / ([tcl::mathop::+ {*}$values] / double([llength $values]))}
 }
 
 # Leg resistance from the kit data of one corner
