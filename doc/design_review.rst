@@ -85,25 +85,45 @@ until then.
      - Serious
      - Budget of sigma at most 5·10⁻⁴, from tail ripple and Gm mismatch,
        and mismatch judged at ss_hot and ff_cold too.
-     - The ripple check of the sizing report, with the split between the
-       halves taken from twenty mismatch samples (met, 5.1 to 6.7·10⁻⁵), and
-       ``tests/equations.test`` (ripple). The psrr_mc rows come with
-       step 5.
+     - The psrr_mc rows (tt) and psrr_mc_corners (ss_hot, ff_cold) of
+       the psrr bench on the extracted gm_stage, 40 fixed-seed samples
+       each, in the ``signoff run`` of ``.ci/run`` of issue 10 (met, mean −
+       3 sigma 38.70, 41.26 and 36.91 dB). The ripple check of the sizing
+       report, with the split of the tail ripple between the halves read
+       from twenty mismatch samples (missed: 6.6 to 8.5·10⁻⁴ against
+       5·10⁻⁴, ``plan:sizing:ripple_gain``), ``tests/equations.test``
+       (ripple), ``tests/sizing.test`` (ripple-split-hand: the split of a
+       leg 1 % high against a hand figure) and ``tests/psrr.test``
+       (hand-split, hand-psrr on the extracted stage). The RMS ripple gain
+       of the extracted stage, about 1·10⁻³, is twice the budget, so the
+       rows pass with these seeds but not with the margin R6 asks.
    * - R7
      - Without mismatch the corner supply rejection reads simulator
        rounding (about 271 dB).
      - Minor
      - The datasheet states that the corner row only shows symmetry and
        the Monte Carlo rows carry the figure.
-     - Not yet. Datasheet (step 8).
+     - The note in the sizing study (Gm Stage Sizing Study, section 6.2)
+       until the datasheet of step 8. The psrr row on the extracted
+       gm_stage in the ``signoff run`` of ``.ci/run`` of issue 10 reads the
+       drawn halves' asymmetry, 67.4 to 70.9 dB (met), and the schematic
+       reads 264 dB at tt (``signoff sim signoff/mimga.toml psrr
+       --schematic``).
    * - R8
      - A 1 F virtual ground turns rounding into 29 % error current, so
        IIP3 reads wrong.
      - Blocking
      - Every virtual ground is an ideal DC source with a 0 V probe, and
        the IIP3 bench runs two levels 6 dB apart.
-     - Not yet. im3_slope within 3 ± 0.5 dB/dB and a static-sweep
-       comparison (step 5).
+     - The iip3 bench holds its outputs on a DC source behind 0 V probes,
+       and the project row im3_slope (2.5 to 3.5 dB/dB) on the extracted
+       gm_stage in the ``signoff run`` of ``.ci/run`` of issue 10 reads
+       3.03 to 3.09 at the five corners (met), beside iip3 at 13.00 to
+       17.93 dBm (met). ``tests/iip3.test`` runs the bench at 9.9 and
+       10.1 MHz on the extracted stage at tt against a third-order fit of
+       its static curve (15.97 against 16.01 dBm), works P_in + (P_fund −
+       P_im3)/2 by hand from the printed tones, and reads known tones of
+       ideal sources within 0.2 dB.
    * - R9
      - A 50 ps make-before-break LO overlap with 755 ohm switches drains up
        to 36 % of the charge per window at 500 MHz.
@@ -273,12 +293,18 @@ below, which are not in the plan.
      - Resistors in the noise path are res_high_po. res_xhigh_po is kept
        only where its noise is common mode or shunted by the source.
    * - S3
-     - The tail's output conductance passes 18 to 23 % of Gm·v_ripple,
-       against the 5 % share that R6 gives it. The kit's mismatch models
-       split Gm between the halves by only 0.058 % (sigma), not the 0.5 %
-       that R6 assumed, so the whole budget is met ten times over.
-     - Three attempts at the tail recorded in ``doc/sizing.rst``, section
-       4. The psrr_mc rows on the extracted stage (step 5) are the judge.
+     - The tail passes 18 to 23 % of Gm·v_ripple on the schematic, and 29
+       to 36 % on the extracted stage, against the 5 % share that R6 gives
+       it. Until issue 10 the sizing script read the split between the
+       halves under a differential drive, where the tail holds iop + ion
+       near zero, and found 0.058 to 0.065 %, so the budget read as met ten
+       times over. Read from the tail ripple itself the split has a sigma
+       of 0.735 %, and the ripple gain sigma is 6.6 to 8.5·10⁻⁴, over the
+       budget of 5·10⁻⁴.
+     - Three attempts at the tail recorded in the sizing study (Gm Stage
+       Sizing Study, section 4), with scratch runs on the filter capacitor
+       beside them. The miss stands in ``plan:sizing:ripple_gain``; the
+       psrr_mc rows on the extracted stage are met (R6 above).
    * - S4
      - signoff's lvs refuses a cell whose schematic holds no device, so the
        six guard-ring cells cannot pass it.
@@ -344,3 +370,21 @@ turned up the points below.
        (0.593 mS).
      - The fault leg_short_gm is still caught at the four other corners,
        and leg_short_lvs by lvs. Noted for the plan.
+   * - G5
+     - Without mismatch the drawn halves are not exact mirrors: the
+       extracted stage leaves 124 to 230 nA of iop − ion per volt of VDD
+       ripple at 20 MHz (psrr 67.4 to 70.9 dB), 2.9 to 4.3·10⁻⁴ of Gm, a
+       fixed part that every mismatch sample adds to. The schematic reads
+       264 dB. The path of that part was not located.
+     - Noted for the layout. The corner row reads it (finding R7), and the
+       Monte Carlo rows carry it with the mismatch.
+   * - G6
+     - A point of the iip3 transient costs about 5 ms on the extracted
+       netlist (19,600 lines, 2.7 Newton iterations), about 24 times a
+       point of the schematic, so the two transients of 100,000 points
+       take about 18 core-minutes a corner. ngspice's default solver and
+       the trapezoidal rule made it 4 and 4 times slower again, and
+       keeping every node grew one run past 1.6 GB.
+     - KLU, Gear integration and a save of the two probes only (Gm Stage
+       Sizing Study, section 6.1). The CI run is over its budget of 100
+       core-minutes (finding R13), listed in ``signoff/pending``.

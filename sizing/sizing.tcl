@@ -338,7 +338,7 @@ proc mimga::sizing::main {argv} {
             set figures [mimga::sizing::stage_run [file join $folder run $name seed$seed] \
                 $corner $design $form $vout_cm]
             lappend values [dict get $figures gm_ms]
-            lappend splits [dict get $figures gm_split]
+            lappend splits [dict get $figures ripple_split]
         }
         dict set spread $name [mimga::sizing::relative_sigma $values]
     }
@@ -465,7 +465,7 @@ proc mimga::sizing::write_report {path design table rows window vout_cm cs_low s
     puts $handle [format "Gm mismatch sigma over %d seeds: %.2f %% at ss_hot, %.2f %% at ff_cold" \
         [dict get $design mismatch_seeds] [expr {100 * [dict get $spread ss_hot]}] \
         [expr {100 * [dict get $spread ff_cold]}]]
-    puts $handle [format "Sigma of the Gm split between the halves, both corners: %.3f %%" \
+    puts $handle [format "Sigma of the tail ripple's split between the halves, both corners: %.3f %%" \
         [expr {100 * [dict get $spread split]}]]
     puts $handle [format "Output level of least headroom: %.3f V, Cs at its low corner %.2f pF" \
         $vout_cm [expr {$cs_low * 1e12}]]

@@ -206,15 +206,16 @@ proc mimga::sizing::stage_bench {design form vout_cm} {
         "let gm = abs(i(vpp) - i(vpn))" \
         "meas ac gm10 find gm at=10e6" \
         "let gm_ms = gm10 * 1000" "print gm_ms" \
-        "let gmp = abs(i(vpp))" "let gmn = abs(i(vpn))" \
-        "meas ac gmp10 find gmp at=10e6" "meas ac gmn10 find gmn at=10e6" \
-        "let gm_split = (gmp10 - gmn10) / (gmp10 + gmn10) * 2" "print gm_split"
     lappend lines {*}[mimga::sizing::band_lines gm bw_mhz]
 
-    # tail ripple per volt on VDD at 20 MHz, no input signal
+    # tail ripple per volt on VDD at 20 MHz, no input signal, and its split
+    # between the halves, 2 (i_p - i_n) / (i_p + i_n). A differential drive
+    # cannot show that split: the tail holds iop + ion near zero, so the two
+    # halves carry nearly equal currents whatever their mismatch.
     lappend lines "alter vsp ac = 0" "alter vdd ac = 1" \
         "ac lin 1 20e6 20e6" \
         "let tail_ripple = abs(i(vpp) + i(vpn))" "print tail_ripple" \
+        "let ripple_split = 2 * real((i(vpp) - i(vpn)) / (i(vpp) + i(vpn)))" "print ripple_split" \
         "alter vdd ac = 0" "alter vsp ac = 0.5"
 
     # noise of iop - ion
@@ -228,7 +229,7 @@ proc mimga::sizing::stage_bench {design form vout_cm} {
 proc mimga::sizing::stage_run {folder corner design form vout_cm} {
     set figures [mimga::sizing::spice_run $folder stage_$form $corner \
         [mimga::sizing::stage_bench $design $form $vout_cm]]
-    set keys {gm_ms gm_split bw_mhz idd_ma in_pa tail_ripple v_gate v_tail v_source v_out id_in gm_in gds_in
+    set keys {gm_ms ripple_split bw_mhz idd_ma in_pa tail_ripple v_gate v_tail v_source v_out id_in gm_in gds_in
         v_su id_kick id_core}
     foreach device [mimga::sizing::stage_devices] {
         lappend keys margin_$device

@@ -36,11 +36,16 @@ proc run_file {file} {
     return [list $passed 0 "" $output]
 }
 
+# The argument is a folder of test files or one test file
 set folder [file dirname [file normalize [info script]]]
 if {$argc > 0} {
     set folder [file normalize [lindex $argv 0]]
 }
-set files [lsort [glob -nocomplain -directory $folder *.test]]
+if {[file isfile $folder] && [file extension $folder] eq ".test"} {
+    set files [list $folder]
+} else {
+    set files [lsort [glob -nocomplain -directory $folder *.test]]
+}
 if {[llength $files] == 0} {
     puts "no test files in $folder"
     puts "0 passed, 1 failed"

@@ -5,6 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join $root sizing kit.tcl]
 source [file join $root benches gm_post.tcl]
+source [file join $root tests spice.tcl]
 
 set cases [file join $root tests cases bench]
 set folder [file join $root build test bench]
@@ -15,28 +16,6 @@ file mkdir $folder
 # Runs
 # ---------------------------------------------------------------------------
 
-# Runs deck text in a folder of its own, one thread, with its log in run.log
-proc spice {name text} {
-    global folder
-    set run [file join $folder $name]
-    file mkdir $run
-    set handle [open [file join $run .spiceinit] w]
-    puts $handle "set num_threads=1\nset ng_nomodcheck"
-    close $handle
-    set handle [open [file join $run run.sp] w]
-    puts $handle $text
-    close $handle
-    set status [catch {exec sh -c {cd "$1" && SPICE_USERINIT_DIR="$1" ngspice -b run.sp >run.log 2>&1} \
-        sh $run} message]
-    set handle [open [file join $run run.log]]
-    set log [read $handle]
-    close $handle
-    if {$status != 0 || [regexp -line -nocase {^error.*$} $log line]} {
-        error "ngspice failed in $run: [expr {$status ? $message : $line}]"
-    }
-    return $run
-}
-
 # A response of the gm bench's shape, from a small network between in and
 # out, written by the same wrdata lines as build/decks/gm.spice
 proc response {name network} {
@@ -45,23 +24,8 @@ proc response {name network} {
         "let gm_mag = abs(v(out))" "wrdata gm_ac.txt gm_mag" .endc .end] \n]
 }
 
-# The figures of a list of post lines, by name
-proc figures {lines} {
-    set result {}
-    foreach line $lines {
-        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
-            dict set result $name $value
-        }
-    }
-    return $result
-}
-
 proc band_of {name network} {
     figures [bench::gm::band_lines [response $name $network]]
-}
-
-proc within {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
 
 # ---------------------------------------------------------------------------
@@ -279,16 +243,6 @@ test post-no-folder {no run folder fails} -body {
 # ---------------------------------------------------------------------------
 # Gm at tt against gm / (1 + gm Rs)
 # ---------------------------------------------------------------------------
-
-# The extracted netlist, which make test builds first
-proc stage_netlist {} {
-    global root
-    set netlist [file join $root build extracted gm_stage.spice]
-    if {![file readable $netlist]} {
-        error "no $netlist: run make build/extracted/gm_stage.spice"
-    }
-    return $netlist
-}
 
 # The gm bench at tt, with the levels of the left half printed after .op
 proc tt_run {} {

@@ -6,6 +6,7 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join $root sizing spec.tcl]
 source [file join $root sizing kit.tcl]
 source [file join $root benches noise_post.tcl]
+source [file join $root tests spice.tcl]
 
 set cases [file join $root tests cases noise]
 set folder [file join $root build test noise]
@@ -15,58 +16,6 @@ file mkdir $folder
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-
-# Runs deck text in a folder of its own, one thread, with its log in run.log
-proc spice {name text} {
-    global folder
-    set run [file join $folder $name]
-    file mkdir $run
-    set handle [open [file join $run .spiceinit] w]
-    puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-    close $handle
-    set handle [open [file join $run run.sp] w]
-    puts $handle $text
-    close $handle
-    set status [catch {exec sh -c {cd "$1" && SPICE_USERINIT_DIR="$1" ngspice -b run.sp >run.log 2>&1} \
-        sh $run} message]
-    set handle [open [file join $run run.log]]
-    set log [read $handle]
-    close $handle
-    if {$status != 0 || [regexp -line -nocase {^error.*$} $log line]} {
-        error "ngspice failed in $run: [expr {$status ? $message : $line}]"
-    }
-    return $run
-}
-
-# The figures of a list of lines, by name
-proc figures {lines} {
-    set result {}
-    foreach line $lines {
-        if {[regexp {^(\S+) = (\S+)$} $line -> name value] && [bench::finite $value]} {
-            dict set result $name $value
-        }
-    }
-    return $result
-}
-
-proc logged {run} {
-    set handle [open [file join $run run.log]]
-    set lines [split [read $handle] \n]
-    close $handle
-    figures $lines
-}
-
-# The lines of a testbench deck after its title, netlisted afresh once
-proc deck_body {name} {
-    global root deck_cache
-    if {![info exists deck_cache($name)]} {
-        exec [info nameofexecutable] [file join $root xschem deck.tcl] $name 2>@1
-        set handle [open [file join $root build decks $name.spice]]
-        set deck_cache($name) [lrange [split [read $handle] \n] 1 end]
-        close $handle
-    }
-    return $deck_cache($name)
-}
 
 # The control section of the noise deck, its output and source swapped for
 # those of a test network
@@ -91,19 +40,6 @@ proc noise_control {output source} {
 # A network run through the noise deck's own sweep and table
 proc network {name lines output source} {
     spice $name [join [concat [list "* $name network"] $lines [noise_control $output $source] .end] \n]
-}
-
-proc within {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance * abs($expected)}
-}
-
-# "ok", or the two figures and their difference
-proc near {what value expected tolerance} {
-    if {[within $value $expected $tolerance]} {
-        return ok
-    }
-    format "%s %.5g against %.5g, %.2f %% off" $what $value $expected \
-        [expr {100 * ($value / $expected - 1)}]
 }
 
 # ---------------------------------------------------------------------------
@@ -316,33 +252,6 @@ test post-no-folder {no run folder fails} -body {
 # Hand figure on the extracted stage
 # ---------------------------------------------------------------------------
 
-# A figure of build/sizing/report.txt by row and corner
-proc report_value {path row corner} {
-    if {![file readable $path]} {
-        error "no $path: run make sizing"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
-    set header [lsearch -inline -regexp $lines {^figure\s}]
-    if {$header eq ""} {
-        error "$path: no table headed 'figure'"
-    }
-    set column [lsearch -exact [regexp -all -inline {\S+} $header] $corner]
-    if {$column < 1} {
-        error "$path: no column $corner"
-    }
-    set line [lsearch -inline -regexp $lines "^[string map {. \\.} $row]\\s"]
-    if {$line eq ""} {
-        error "$path: no row $row"
-    }
-    set value [lindex [regexp -all -inline {\S+} $line] $column]
-    if {![bench::finite $value]} {
-        error "$path: row $row, $corner: '$value' is not a number"
-    }
-    return $value
-}
-
 test report-no-row {a report without the row c fails} -body {
     report_value [file join $cases report_no_c.txt] c ff_hot
 } -returnCodes error -match glob -result {*report_no_c.txt: no row c}
@@ -350,16 +259,6 @@ test report-no-row {a report without the row c fails} -body {
 test report-garbled {a garbled figure of c fails} -body {
     report_value [file join $cases report_garbled.txt] c ff_hot
 } -returnCodes error -match glob -result {*row c, ff_hot: '1.O14' is not a number}
-
-# The extracted netlist, which make test builds first
-proc stage_netlist {} {
-    global root
-    set netlist [file join $root build extracted gm_stage.spice]
-    if {![file readable $netlist]} {
-        error "no $netlist: run make build/extracted/gm_stage.spice"
-    }
-    return $netlist
-}
 
 # A copy of a netlist with each res_high_po_2p85 unit of the legs, those
 # with a head on tail, sa or sb, repeated in parallel. That halves every

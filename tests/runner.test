@@ -36,4 +36,16 @@ test runner-missing {a folder with no test files exits 1} -body {
     run_all no_such_folder
 } -result {1 {0 passed, 1 failed}}
 
+test runner-one-file {a test file as the argument runs that file alone} -body {
+    run_all fail/two.test
+} -result {0 {2 passed, 0 failed}}
+
+test runner-one-file-failing {a failing test file alone exits 1} -body {
+    run_all fail/one.test
+} -result {1 {1 passed, 1 failed}}
+
+test runner-not-a-test {a file that is no .test file runs nothing and exits 1} -body {
+    run_all README
+} -result {1 {0 passed, 1 failed}}
+
 cleanupTests

@@ -232,4 +232,46 @@ test half-noise {formula noise of the half within 5 % of its .noise run} -body {
     expr {abs($ratio - 1) <= 0.05}
 } -result 1
 
+# ---------------------------------------------------------------------------
+# The split of the tail ripple between the halves (finding R6)
+# ---------------------------------------------------------------------------
+
+# The stage bench with leg a 1 % high: an ideal resistor of 1 % of the
+# leg in series at its source end
+proc high_leg_bench {} {
+    global design mimga::sized rs
+    set text [mimga::sizing::stage_bench $design C [dict get $mimga::sized vout_cm]]
+    set units [dict get $design rs_units]
+    set lines [split $text \n]
+    set found [lsearch -all -regexp $lines "^xrsa_$units \\S+ sa "]
+    if {[llength $found] != 1} {
+        error "the stage bench holds [llength $found] last units of leg a ending on sa, not 1"
+    }
+    set index [lindex $found 0]
+    set line [lindex $lines $index]
+    regsub { sa } $line { sa_high } line
+    lset lines $index "$line\nrsa_high sa_high sa [format %.6g [expr {0.01 * $rs}]]"
+    join $lines \n
+}
+
+# By hand, as in tests/psrr.test: Rs 1 % high cuts the admittance of its
+# half by r = 0.01 DF' / (1 + 1.01 DF'), its gm falls by alpha times its
+# current's share, and 2 (i_p - i_n) / (i_p + i_n) = -r / (1 - alpha /
+# (1 + DF')). alpha from gm/Id by the EKV relation with n = 1.3.
+test ripple-split-hand {the sizing's ripple split of a leg 1 % high against a hand figure, within 1 dB} -body {
+    set figures [mimga::sizing::spice_run [file join $folder high_leg] stage_high $corner [high_leg_bench]]
+    set df [expr {$gm * $rs}]
+    set g [expr {[dict get $point gm_id] * 1.3 * 1.380649e-23 * 300.15 / 1.602176634e-19}]
+    set s [expr {2 / $g - 1}]
+    set ic [expr {($s ** 2 - 1) / 4}]
+    set alpha [expr {1 - 2 * $ic / $s / ($s + 1)}]
+    set hand [expr {-0.01 * $df / (1 + 1.01 * $df) / (1 - $alpha / (1 + $df))}]
+    set split [dict get $figures ripple_split]
+    list [expr {$split < 0}] [expr {abs(20 * log10($split / $hand)) <= 1.0}]
+} -result {1 1}
+
+test ripple-split-drawn {the sized stage without mismatch splits its tail ripple by less than 1e-6} -body {
+    expr {abs([dict get $stage ripple_split]) < 1e-6}
+} -result 1
+
 cleanupTests

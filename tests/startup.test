@@ -5,6 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join $root sizing kit.tcl]
 source [file join $root benches startup_post.tcl]
+source [file join $root tests spice.tcl]
 
 set cases [file join $root tests cases startup]
 set folder [file join $root build test startup]
@@ -53,17 +54,6 @@ proc run {name sized fast slow} {
         listing [file join $run $file.txt] [mirror $current]
     }
     return $run
-}
-
-# The figures of a list of post lines, by name
-proc figures {lines} {
-    set result {}
-    foreach line $lines {
-        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
-            dict set result $name $value
-        }
-    }
-    return $result
 }
 
 proc figures_of {name sized fast slow} {
@@ -182,28 +172,6 @@ test post-no-folder {no run folder fails} -body {
 # ---------------------------------------------------------------------------
 # Sized current at tt
 # ---------------------------------------------------------------------------
-
-# Runs deck text in a folder of its own, one thread, with its log in run.log
-proc spice {name text} {
-    global folder
-    set run [file join $folder $name]
-    file mkdir $run
-    set handle [open [file join $run .spiceinit] w]
-    puts $handle "set num_threads=1\nset ng_nomodcheck"
-    close $handle
-    set handle [open [file join $run run.sp] w]
-    puts $handle $text
-    close $handle
-    set status [catch {exec sh -c {cd "$1" && SPICE_USERINIT_DIR="$1" ngspice -b run.sp >run.log 2>&1} \
-        sh $run} message]
-    set handle [open [file join $run run.log]]
-    set log [read $handle]
-    close $handle
-    if {$status != 0 || [regexp -line -nocase {^error.*$} $log line]} {
-        error "ngspice failed in $run: [expr {$status ? $message : $line}]"
-    }
-    return $run
-}
 
 # The operating point of build/decks/startup.spice on the extracted stage
 # at tt: the deck up to its first listing, without the ramps

@@ -139,6 +139,16 @@ runs every bench on the extracted stage at every corner. The startup bench
 from 0 V in 1 µs and in 100 µs and prints bias_ratio, the smaller end
 current of the core over its .op value, and bias_ua.
 
+The iip3 bench (`xschem/tb_iip3.sch`, figures by `benches/iip3_post.tcl`)
+drives two tones at 99 and 101 MHz in antiphase, runs two transients at
+−16 and −10 dBm a tone (50 Ω reference) and prints iip3_dbm and
+im3_slope, the rise of the third-order products in dB per dB. Its two
+transients take about 20 core-minutes a corner on the extracted stage.
+The psrr bench (`xschem/tb_psrr.sch`) puts AC ripple on VDD with the
+inputs held and prints psrr_db = 20·log10(|Gm(20 MHz)|·v_ripple/|iop −
+ion|); without mismatch that figure reads only the symmetry of the
+layout, and its Monte Carlo rows carry the real one.
+
 `MIMGA_CELL=pfet_pair MIMGA_PARAMS="fingers 8" magic -dnull -noconsole -rcfile
 $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl` builds a
 listed cell at other values while designing.
