@@ -166,9 +166,10 @@ until then.
        2 cores of CI.
      - Minor
      - Budget of 100 core-minutes, and one full run pinned to two cores.
-     - Partly. ``.ci/run`` prints its elapsed time: 2375 s and 189
-       core-minutes on 8 cores in the clean-clone run of issue 10, over
-       the budget, 140 of them in the iip3 transients (G6 below,
+     - Partly. ``.ci/run`` prints its elapsed time: 2375 and 2449 s, 189
+       and 204 core-minutes on 8 cores in the two clean-clone runs of
+       issue 10 (commits 4493389 and f31f6fa), over the budget, 140 and
+       151 of them in the iip3 transients (G6 below,
        ``plan:budget:ci_core_minutes``). The pinned run comes with step 9.
    * - R14
      - In Form C the common-mode ramp at ff_hot lifts the output into the
@@ -384,7 +385,7 @@ turned up the points below.
      - A point of the iip3 transient costs about 5 ms on the extracted
        netlist (19,600 lines, 2.7 Newton iterations), about 24 times a
        point of the schematic, so the two transients of 100,000 points
-       take about 18 core-minutes a corner alone, and 27 to 29 beside the
+       take about 18 core-minutes a corner alone, and 27 to 32 beside the
        other runs of CI. ngspice's default solver and
        the trapezoidal rule made it 4 and 4 times slower again, and
        keeping every node grew one run past 1.6 GB.
