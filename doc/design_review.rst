@@ -166,10 +166,10 @@ until then.
        2 cores of CI.
      - Minor
      - Budget of 100 core-minutes, and one full run pinned to two cores.
-     - Partly. ``.ci/run`` prints its elapsed time: 2375 and 2449 s, 189
-       and 204 core-minutes on 8 cores in the two clean-clone runs of
-       issue 10 (commits 4493389 and f31f6fa), over the budget, 140 and
-       151 of them in the iip3 transients (G6 below,
+     - Partly. ``.ci/run`` prints its elapsed time: 1800 to 2449 s and
+       152 to 204 core-minutes on 8 cores in the three clean-clone runs of
+       issue 10 (commits 4493389, f31f6fa and 53eec45), over the budget,
+       111 to 151 of them in the iip3 transients (G6 below,
        ``plan:budget:ci_core_minutes``). The pinned run comes with step 9.
    * - R14
      - In Form C the common-mode ramp at ff_hot lifts the output into the
@@ -385,7 +385,7 @@ turned up the points below.
      - A point of the iip3 transient costs about 5 ms on the extracted
        netlist (19,600 lines, 2.7 Newton iterations), about 24 times a
        point of the schematic, so the two transients of 100,000 points
-       take about 18 core-minutes a corner alone, and 27 to 32 beside the
+       take about 18 core-minutes a corner alone, and 22 to 32 beside the
        other runs of CI. ngspice's default solver and
        the trapezoidal rule made it 4 and 4 times slower again, and
        keeping every node grew one run past 1.6 GB.
