@@ -27,6 +27,13 @@ proc bench_code {} {
     lrange $lines $first+1 $last-1
 }
 
+# The lines of the iip3 deck ahead of its code block: the stage, sources
+# and probes
+proc bench_circuit {} {
+    set lines [deck_body iip3]
+    lrange $lines 0 [lsearch -exact $lines "**** begin user architecture code"]
+}
+
 # The code block with each pattern's one line replaced
 proc code_with {args} {
     set code [bench_code]
@@ -282,8 +289,7 @@ proc slow_tones {} {
     set head [lrange $code 0 $first-1]
     set tail [lrange $code $end end]
     set header [concat [list "* iip3 bench at 10 MHz, tests/iip3.test"] [corner_lines $corner [stage_netlist]]]
-    set deck [deck_body iip3]
-    set circuit [lrange $deck 0 [lsearch -exact $deck "**** begin user architecture code"]]
+    set circuit [bench_circuit]
     lassign [spice_all [list \
         [list tones_10mhz_low [join [concat $header $circuit $head [lrange $code $first $second-1] $tail .end] \n]] \
         [list tones_10mhz_high [join [concat $header $circuit $head [lrange $code $second $end-1] $tail .end] \n]]]] \
@@ -295,8 +301,7 @@ proc slow_tones {} {
 # The bias of the inputs in the bench: its operating point
 proc input_bias {} {
     global corner
-    set deck [deck_body iip3]
-    set circuit [lrange $deck 0 [lsearch -exact $deck "**** begin user architecture code"]]
+    set circuit [bench_circuit]
     set lines [concat [list "* iip3 bench operating point, tests/iip3.test"] \
         [corner_lines $corner [stage_netlist]] $circuit \
         [list ".param tone=0 f1=99e6 f2=101e6" .control op "let vb = v(inp)" "let vbn = v(inn)" \
