@@ -18,7 +18,7 @@ export PDK PDK_ROOT
 
 BENCHES := $(patsubst xschem/tb_%.sch,%,$(wildcard xschem/tb_*.sch))
 
-.PHONY: all sizing study layouts netlists decks build signoff test clean
+.PHONY: all sizing study iip3-step iip3-fine layouts netlists decks build signoff test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -78,6 +78,19 @@ EXTRACTED := build/extracted/gm_stage.spice
 
 $(EXTRACTED): build/gds/gm_stage.gds build/netlist/gm_stage.spice signoff/mimga.toml
 	signoff extract signoff/mimga.toml gm_stage
+
+# The iip3 bench's step study and its 10 ps form, run outside CI for the
+# study table and the datasheet
+STEP_TAGS := $(shell tclsh sizing/iip3_step.tcl tags)
+
+iip3-step: $(STEP_TAGS:%=build/study/iip3_step/%/spec/values.csv)
+	tclsh sizing/iip3_step.tcl table | tee build/study/iip3_step/table.txt
+
+build/study/iip3_step/%/spec/values.csv: build/decks/iip3.spice $(EXTRACTED) sizing/iip3_step.tcl
+	tclsh sizing/iip3_step.tcl run $*
+
+iip3-fine: build/decks/iip3.spice $(EXTRACTED)
+	tclsh sizing/iip3_step.tcl fine
 
 test: $(SIZING) $(EXTRACTED)
 	tclsh tests/all.tcl

@@ -33,7 +33,7 @@ namespace eval mimga {
         mim_pair_small    {generator mim_pair    schematic mim_pair         params {w 3.0 l 4.0}}
         mos_row_w         {generator mos_row     schematic mos_row          params {w 12.0 fingers 10}}
         gm_stage          {generator gm_stage    schematic gm_stage         sized design params {}}
-        gm_stage_small    {generator gm_stage    schematic gm_stage         sized design params {fingers_in 12 fingers_bias 12 fingers_replica 6 rs_l 3.0 weak_load_units 4}}
+        gm_stage_small    {generator gm_stage    schematic gm_stage         sized design params {fingers_in 12 fingers_bias 12 fingers_replica 6 rs_l 3.0 weak_load_units 4 filter_cap_w 30.0}}
     }
     variable sized_file [file join $mimga_root build sizing params.tcl]
 }

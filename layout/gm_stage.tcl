@@ -454,6 +454,7 @@ proc mimga::gm_stage_draw {params} {
     set top [cellname list self]
     set columns [mimga::gm::columns $params]
     set channels [mimga::gm::channels]
+    set above {vbt}
 
     # every cell drawn once as its own Magic cell
     set made {}
@@ -591,7 +592,10 @@ proc mimga::gm_stage_draw {params} {
         }
     }
 
-    # bridges below the columns join the trunks of a net in several channels
+    # bridges below the columns join the trunks of a net in several
+    # channels. The tail gate's bridge runs above them, between the top
+    # cells that it serves, because every femtofarad from vbt to a net
+    # other than VDD turns supply ripple into tail current.
     set y [expr {$bottom - $row_gap}]
     set nets [lsort -unique [concat {*}[dict values $channels]]]
     foreach net $nets {
@@ -607,16 +611,19 @@ proc mimga::gm_stage_draw {params} {
         if {[llength $used] < 2} {
             continue
         }
+        set bridge_y [expr {$net in $above ? $row_gap / 2.0 - 0.5 : $y}]
         set xs {}
         foreach channel $used {
             set tx [dict get $trunk_x $channel $net]
-            mimga::gm::stack m3 $tx $y $span
-            dict lappend points $channel/$net $y
+            mimga::gm::stack m3 $tx $bridge_y $span
+            dict lappend points $channel/$net $bridge_y
             lappend xs $tx
         }
-        mimga::paint m3 [expr {[tcl::mathfunc::min {*}$xs] - $trunk_w / 2}] [expr {$y - 0.2}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + $trunk_w / 2}] [expr {$y + 0.2}]
-        set y [expr {$y - $bridge_p}]
+        mimga::paint m3 [expr {[tcl::mathfunc::min {*}$xs] - $trunk_w / 2}] [expr {$bridge_y - 0.2}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + $trunk_w / 2}] [expr {$bridge_y + 0.2}]
+        if {$net ni $above} {
+            set y [expr {$y - $bridge_p}]
+        }
     }
     set lowest [expr {$y + $bridge_p - 0.2}]
 

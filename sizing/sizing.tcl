@@ -30,8 +30,8 @@ namespace eval mimga::sizing {
         nfet_l          1.0
         nfet_fingers    2
         filter_l        20.0
-        filter_cap_w    20.0
-        filter_cap_l    10.0
+        filter_cap_w    50.0
+        filter_cap_l    16.0
         filter_cap_fingers 2
         neutral_w       5.7
         neutral_l       5.7

@@ -242,13 +242,13 @@ test output-levels-reversed {p_high at or below p_low fails} -body {
 test output-short-window {a table one row short of the window fails: the tones no longer fit it} -body {
     set lines [split [string trimright [file_text [file join [cubic_run] tone_low.txt]]] \n]
     post [spoiled short tone_low.txt [join [lrange $lines 0 end-1] \n]]
-} -match glob -result {1 {iip3_post: */short: 9.9e+07 Hz does not fit the window of 9.9999e-07 s a whole number of times}}
+} -match glob -result {1 {iip3_post: */short: 9.9e+07 Hz does not fit the window of * s a whole number of times}}
 
 test output-off-grid {a row off the time grid fails} -body {
     set lines [split [file_text [file join [cubic_run] tone_high.txt]] \n]
     lset lines 100 " 2.0001e-07 1.0e-05 "
     post [spoiled off_grid tone_high.txt [join $lines \n]]
-} -match glob -result {1 {iip3_post: */off_grid: time 2.0001e-07 s is off the grid of 1e-11 s steps from 5.001e-08 s}}
+} -match glob -result {1 {iip3_post: */off_grid: time 2.0001e-07 s is off the grid of * s steps from * s}}
 
 test output-no-product {a product of zero has no intercept} -body {
     bench::iip3::intercept -16 1e-5 0.0
@@ -267,10 +267,10 @@ set corner [dict get [mimga::sizing::spec_corners [mimga::sizing::read_toml \
 
 # The bench with its tones at 9.9 and 10.1 MHz and its times ten times
 # longer, so that 10 us hold one period of the 0.1 MHz grid of the tones
-# and products. The step of 200 ps gives 500 points a period of the tones
-# (the bench has 1,000), which keeps the run to 50,000 points a level.
-# The two levels run at once, each in a copy of the deck, and the high
-# one's table joins the low one's folder.
+# and products. The step is the bench's own, ten times longer too, which
+# keeps its points a period of the tones and its reltol. The two levels
+# run at once, each in a copy of the deck, and the high one's table joins
+# the low one's folder.
 proc slow_tones {} {
     global folder corner
     set run [file join $folder tones_10mhz_low]
@@ -278,12 +278,20 @@ proc slow_tones {} {
         return $run
     }
     set code [code_with {.param f1=99e6 f2=101e6 *} ".param f1=9.9e6 f2=10.1e6 p_low=-16 p_high=-10 p_in=p_low"]
-    set code [string map {"tran 10p 1.05u 50n 10p" "tran 200p 10.5u 0.5u 200p"} $code]
+    set trans [lsearch -all -regexp $code {^tran [0-9]+p 1\.05u 50n [0-9]+p$}]
+    set steps [lsort -unique [lmap index $trans {lindex $code $index 1}]]
+    if {[llength $trans] != 2 || [llength $steps] != 1 || [lindex [lindex $code [lindex $trans 0]] 4] ne $steps} {
+        error "the iip3 code block does not hold two transients of one step"
+    }
+    set slow "[expr {10 * [string trimright $steps p]}]p"
+    foreach index $trans {
+        lset code $index "tran $slow 10.5u 0.5u $slow"
+    }
     set first [lsearch -glob $code {alterparam p_in = *p_low}]
     set second [lsearch -glob $code {alterparam p_in = *p_high}]
     set end [lsearch -exact $code .endc]
-    if {$first < 0 || $second < $first || $end < $second
-            || [llength [lsearch -all -exact $code "tran 200p 10.5u 0.5u 200p"]] != 2} {
+    if {$first < 0 || $second < $first || $end < $second || [lindex $trans 0] < $first
+            || [lindex $trans 1] < $second} {
         error "the iip3 code block does not hold the two levels' transients as expected"
     }
     set head [lrange $code 0 $first-1]

@@ -238,4 +238,52 @@ test psrr-is-the-formula {psrr_db is 20 log10(|Gm| 1 V / |iop - ion|) of the run
         [expr {20 * log10([dict get $drawn gm_ms] * 1e-3 / hypot([dict get $drawn dre], [dict get $drawn dim]))}] 0.01
 } -result ok
 
+# ---------------------------------------------------------------------------
+# Tail share of the schematic by hand
+# ---------------------------------------------------------------------------
+
+# The bench on the schematic with the tail's operating point and the
+# ripple that reaches its gate. By hand the tail ripple current per volt
+# is gds + gm (1 - k), k the part of the ripple on VDD that the filter
+# passes to the gate. k is read from the same run, not worked from the
+# capacitances, because those that the models report at vbt do not
+# account for its whole fall below 1.
+proc schematic_tail {} {
+    global root corner
+    set body [deck_body psrr]
+    set end [lsearch -exact $body .endc]
+    set device @m.xdut.xxt.msky130_fd_pr__pfet_01v8
+    set extra [list "print $device\[gm\] $device\[gds\]" \
+        "let kre = real(v(xdut.vbt) / v(vdd))" "let kim = imag(v(xdut.vbt) / v(vdd))" "print kre kim"]
+    set run [spice schematic_tail [join [concat [list "* psrr bench, schematic, tests/psrr.test"] \
+        [corner_lines $corner [file join $root build netlist gm_stage.spice]] \
+        [lrange $body 0 $end-1] $extra [lrange $body $end end]] \n]]
+    set handle [open [file join $run run.log]]
+    set text [read $handle]
+    close $handle
+    set figures [logged $run]
+    foreach key {gm gds} {
+        if {![regexp -line "^$device\\\[$key\\\] = (\\S+)\$" $text -> value]} {
+            error "the schematic run printed no $key of xt"
+        }
+        dict set figures $key $value
+    }
+    foreach key {gm_ms tail_ratio kre kim} {
+        if {![dict exists $figures $key]} {
+            error "the schematic run printed no $key"
+        }
+    }
+    return $figures
+}
+
+test tail-share-hand "tail share at $corner_name on the schematic: the tail's gds and gm through the filter's divider, within 1 dB" -body {
+    set run [schematic_tail]
+    set gm [dict get $run gm]
+    set real [expr {[dict get $run gds] + $gm * (1 - [dict get $run kre])}]
+    set imaginary [expr {-$gm * [dict get $run kim]}]
+    set hand [expr {hypot($real, $imaginary) / ([dict get $run gm_ms] * 1e-3)}]
+    list [near_db tail_share [expr {20 * log10([dict get $run tail_ratio])}] [expr {20 * log10($hand)}] 1.0] \
+        [expr {[dict get $run kre] < 1}]
+} -result {ok 1}
+
 cleanupTests

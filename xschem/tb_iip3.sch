@@ -57,12 +57,15 @@ value="* tones in Hz, levels in dBm of each tone on 50 ohm; tone is the
 .csparam f2=f2
 .csparam p_low=p_low
 .csparam p_high=p_high
-* reltol 1e-6 and a 10 ps step (finding R8); the output is written every
-* 10 ps from 50 ns, a settling time, over 1 us, one period of the 1 MHz
+* short form: a 160 ps step at reltol 1e-5, the cheapest setting that keeps
+* both figures at tt and ss_cold within 0.1 dB and 0.05 dB/dB of a 10 ps
+* step at reltol 1e-6 (sizing/iip3_step.txt); make iip3-fine runs that.
+* The output is written every step from 50 ns, a settling time, over 1 us,
+* one period of the 1 MHz
 * grid of the tones and of their third-order products. Gear integration:
 * the trapezoidal rule rings on the extracted wiring and takes four times
 * the Newton iterations. KLU solves the wiring's large sparse matrix.
-.options reltol=1e-6 interp method=gear klu
+.options reltol=1e-5 interp method=gear klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -75,13 +78,13 @@ echo \\"p_high = $&p_high\\" >> tones.txt
 alterparam p_in = $&p_low
 reset
 save i(vpp) i(vpn)
-tran 10p 1.05u 50n 10p
+tran 160p 1.05u 50n 160p
 let idiff = i(vpp) - i(vpn)
 wrdata tone_low.txt idiff
 alterparam p_in = $&p_high
 reset
 save i(vpp) i(vpn)
-tran 10p 1.05u 50n 10p
+tran 160p 1.05u 50n 160p
 let idiff = i(vpp) - i(vpn)
 wrdata tone_high.txt idiff
 .endc

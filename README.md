@@ -118,7 +118,11 @@ capacitors form the centre column. The constant-gm core and its start-up
 sit on the left, the tail filter and the replica on the right. Each placed
 cell is a subcell of its own. Nets between columns run on metal4 trunks in
 four channels, joined below the columns where a net uses more than one
-channel, and neighbours in a column are joined by metal4 straps. No other
+channel, and neighbours in a column are joined by metal4 straps. The tail
+gate (vbt) is joined above the columns instead, between the tail and the
+tail filter at the top of their columns, so that its trunks stay short:
+any capacitance from vbt to a net other than VDD turns supply ripple into
+tail current. No other
 net crosses the input pair or the legs. The block sits in a p-tap ring on
 VSS, and its ports are labelled on metal4 at the top edge.
 
@@ -142,8 +146,12 @@ current of the core over its .op value, and bias_ua.
 The iip3 bench (`xschem/tb_iip3.sch`, figures by `benches/iip3_post.tcl`)
 drives two tones at 99 and 101 MHz in antiphase, runs two transients at
 −16 and −10 dBm a tone (50 Ω reference) and prints iip3_dbm and
-im3_slope, the rise of the third-order products in dB per dB. Its two
-transients take about 20 core-minutes a corner on the extracted stage.
+im3_slope, the rise of the third-order products in dB per dB. The bench
+runs in a short form, 160 ps steps at reltol 1e-5, about 2.5 core-minutes
+a corner on the extracted stage. `make iip3-step` reruns the study that
+chose it (`sizing/iip3_step.txt`), and `make iip3-fine` runs the 10 ps
+form at every corner for characterisation, about 20 core-minutes a
+corner.
 The psrr bench (`xschem/tb_psrr.sch`) puts AC ripple on VDD with the
 inputs held and prints psrr_db = 20·log10(|Gm(20 MHz)|·v_ripple/|iop −
 ion|); without mismatch that figure reads only the symmetry of the
