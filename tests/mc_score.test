@@ -68,7 +68,7 @@ test missing-log {a sample without its log fails} -body {
 } -returnCodes error -match glob -result {*run.log: missing}
 
 test missing-figure {a log without diff_na fails} -body {
-    mimga::score::read_sample [file join $root tests cases mc_score no_diff.log]
+    mimga::score::read_sample [file join $root tests cases mc_score no_diff.txt]
 } -returnCodes error -match glob -result {*0 lines of diff_na, not 1}
 
 cleanupTests

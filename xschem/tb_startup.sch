@@ -60,7 +60,7 @@ let idd = -i(vdd)
 wrdata fast_supply.txt v(vdd) idd
 alterparam tramp=100u
 reset
-tran 100n 200u uic
+tran 100n 1m 0 1u uic
 show m : l w nf m vgs vds vbs vdsat id > slow_devices.txt
 let idd = -i(vdd)
 wrdata slow_supply.txt v(vdd) idd
