@@ -96,7 +96,15 @@ until then.
        leg 1 % high against a hand figure) and ``tests/psrr.test``
        (hand-split, hand-psrr on the extracted stage). The RMS ripple gain
        of the extracted stage, about 1·10⁻³, is twice the budget, so the
-       rows pass with these seeds but not with the margin R6 asks.
+       rows pass with these seeds but not with the margin R6 asks. Issue
+       14 found the wiring of the tail gate net to be the path that
+       extraction adds, bridged it above the columns and enlarged the
+       filter capacitor (Gm Stage Sizing Study, section 4.1). In the pinned
+       clean-clone ``.ci/run`` of issue 14 the rows read 38.69, 37.82
+       and 39.18 dB (met). Draws of 300 samples a corner of issue 14,
+       outside CI, put the RMS ripple gain at 6.8, 7.2 and 6.1·10⁻⁴ at
+       tt, ss_hot and ff_cold, down from 11.1, 11.6 and 10.2·10⁻⁴, still
+       1.2 to 1.4 times the budget (``plan:sizing:ripple_gain``).
    * - R7
      - Without mismatch the corner supply rejection reads simulator
        rounding (about 271 dB).
@@ -166,11 +174,17 @@ until then.
        2 cores of CI.
      - Minor
      - Budget of 100 core-minutes, and one full run pinned to two cores.
-     - Partly. ``.ci/run`` prints its elapsed time: 1800 to 2449 s and
-       152 to 204 core-minutes on 8 cores in the three clean-clone runs of
-       issue 10 (commits 4493389, f31f6fa and 53eec45), over the budget,
-       111 to 151 of them in the iip3 transients (G6 below,
-       ``plan:budget:ci_core_minutes``). The pinned run comes with step 9.
+     - ``.ci/run`` prints its elapsed time. In the three clean-clone runs
+       of issue 10 (commits 4493389, f31f6fa and 53eec45) it took 1800 to
+       2449 s and 152 to 204 core-minutes on 8 cores, 111 to 151 of them in
+       the iip3 transients (G6 below). Issue 14 runs the iip3 bench in its
+       short form (Gm Stage Sizing Study, section 6.1). The pinned
+       clean-clone ``.ci/run`` of issue 14 (``taskset -c 0,1 bash
+       .ci/run`` at commit 3e9129b, shared/ beside the clone, empty HOME)
+       ended green in 1775 s and took 51.4 core-minutes (3003.6 s user and
+       80.6 s system), within the 60 minutes and 100 core-minutes of Mimga
+       Architecture, Section 3. Its spec group took 1222 s and its faults
+       504 s, and ``plan:budget:ci_core_minutes`` is closed.
    * - R14
      - In Form C the common-mode ramp at ff_hot lifts the output into the
        region where the delivered current collapses (0.80 V at ss_cold).
@@ -306,8 +320,13 @@ below, which are not in the plan.
        budget of 5·10⁻⁴.
      - Three attempts at the tail recorded in the sizing study (Gm Stage
        Sizing Study, section 4), with scratch runs on the filter capacitor
-       beside them. The miss stands in ``plan:sizing:ripple_gain``; the
-       psrr_mc rows on the extracted stage are met (R6 above).
+       beside them. Issue 14 traced the extracted excess to 61 fF of
+       wiring from the tail gate vbt to nets other than VDD, bridged vbt
+       above the columns and gave the filter capacitor 4 times the gate
+       area: the share is 0.18 to 0.23 extracted and 0.12 to 0.17 on the
+       schematic, and the ripple gain sigma 4.5 to 6.1·10⁻⁴ (section 4.1,
+       three attempts). The miss stands in ``plan:sizing:ripple_gain``;
+       the psrr_mc rows on the extracted stage are met (R6 above).
    * - S4
      - signoff's lvs refuses a cell whose schematic holds no device, so the
        six guard-ring cells cannot pass it.
@@ -390,5 +409,8 @@ turned up the points below.
        the trapezoidal rule made it 4 and 4 times slower again, and
        keeping every node grew one run past 1.6 GB.
      - KLU, Gear integration and a save of the two probes only (Gm Stage
-       Sizing Study, section 6.1). The CI run is over its budget of 100
-       core-minutes (finding R13), listed in ``signoff/pending``.
+       Sizing Study, section 6.1). Since issue 14 CI runs the short form
+       chosen by the step study (160 ps at reltol 1e-5, 7.7 % of the
+       iterations of the 10 ps form, figures within 0.006 dB and
+       0.0008 dB/dB of it at every corner); the 10 ps form is
+       ``make iip3-fine``. The whole CI run now fits its budget (R13).

@@ -595,7 +595,9 @@ proc mimga::gm_stage_draw {params} {
     # bridges below the columns join the trunks of a net in several
     # channels. The tail gate's bridge runs above them, between the top
     # cells that it serves, because every femtofarad from vbt to a net
-    # other than VDD turns supply ripple into tail current.
+    # other than VDD turns supply ripple into tail current. It crosses no
+    # trunk only while vbt is the outermost trunk of IR and the innermost
+    # of OR.
     set y [expr {$bottom - $row_gap}]
     set nets [lsort -unique [concat {*}[dict values $channels]]]
     foreach net $nets {

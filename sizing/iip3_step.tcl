@@ -19,6 +19,16 @@ namespace eval mimga::step {
 # Decks
 # ---------------------------------------------------------------------------
 
+proc mimga::step::read_text {path} {
+    if {![file readable $path]} {
+        error "$path: missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc mimga::step::tag {setting} {
     lassign $setting step reltol
     return s${step}_r$reltol
@@ -58,12 +68,7 @@ proc mimga::step::derive {text setting} {
 # of the corner's ngspice log
 proc mimga::step::read_run {folder corner} {
     set path [file join $folder spec values.csv]
-    if {![file readable $path]} {
-        error "$path: missing"
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
+    set lines [split [string trim [mimga::step::read_text $path]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path line 1: not the header of signoff's values"
     }
@@ -87,12 +92,7 @@ proc mimga::step::read_run {folder corner} {
     }
 
     set log [file join $folder spec iip3 $corner run.log]
-    if {![file readable $log]} {
-        error "$log: missing"
-    }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
+    set text [mimga::step::read_text $log]
     set counts [regexp -all -inline -line {^Transient iterations = (\S+)$} $text]
     if {[llength $counts] != 4} {
         error "$log: [expr {[llength $counts] / 2}] transient iteration counts, not 2"
@@ -228,15 +228,6 @@ proc mimga::step::read_table {text} {
 # Main
 # ---------------------------------------------------------------------------
 
-proc mimga::step::read_text {path} {
-    if {![file readable $path]} {
-        error "$path: missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 proc mimga::step::write_deck {root setting name} {
     set text [mimga::step::read_text [file join $root build decks iip3.spice]]
