@@ -2,16 +2,13 @@
 # mc_score.tcl      Supply-rejection score of a mismatch draw
 # ---------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval mimga::score {}
 
 # The figures that one psrr run printed, as a dict by name
 proc mimga::score::read_sample {path} {
-    if {![file readable $path]} {
-        error "$path: missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [join [bench::read_lines $path] \n]
     set figures {}
     foreach name {gm_ms diff_na psrr_db} {
         set found [regexp -all -inline -line "^$name = (\\S+)\$" $text]
@@ -19,7 +16,7 @@ proc mimga::score::read_sample {path} {
             error "$path: [expr {[llength $found] / 2}] lines of $name, not 1"
         }
         set value [lindex $found 1]
-        if {![string is double -strict $value] || ![regexp {^[-+0-9.eE]+$} $value]} {
+        if {![bench::finite $value]} {
             error "$path: $name is '$value', not a number"
         }
         dict set figures $name $value
