@@ -6,6 +6,8 @@ PDK     ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS   := $(shell tclsh layout/list.tcl)
 SIZING  := build/sizing/params.tcl
+PATH_SIZING := build/sizing/path.tcl
+PATH_REPORT := build/sizing/path_report.txt
 SOURCES := $(wildcard mimga/*.tcl) $(wildcard layout/*.tcl) $(SIZING)
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 STUDY   := $(foreach form,L C,$(foreach corner,$(CORNERS),build/sizing/study/$(form)/$(corner)/result.tcl))
@@ -18,7 +20,7 @@ export PDK PDK_ROOT
 
 BENCHES := $(patsubst xschem/tb_%.sch,%,$(wildcard xschem/tb_*.sch))
 
-.PHONY: all sizing study iip3-step iip3-fine layouts netlists decks build signoff test clean
+.PHONY: all sizing path study iip3-step iip3-fine layouts netlists decks build signoff test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -29,10 +31,29 @@ all: signoff
 
 sizing: $(SIZING)
 
+path: $(PATH_REPORT)
+
 $(SIZING): $(wildcard sizing/*.tcl) signoff/mimga.limits.toml
 	@mkdir -p build/log
 	tclsh sizing/sizing.tcl >build/log/sizing.log 2>&1 || { cat build/log/sizing.log; exit 1; }
 	@tail -1 build/log/sizing.log
+
+# The path sizing reads the extracted Gm stage, so it runs after the stage
+# is built; its report reads the extracted mixer, which it sized
+$(PATH_SIZING): sizing/path.tcl sizing/admittance.tcl sizing/equations.tcl sizing/kit.tcl \
+		sizing/spec.tcl sizing/sweeps.tcl benches/clocks.tcl $(SIZING) build/extracted/gm_stage.spice
+	@mkdir -p build/log
+	tclsh sizing/path.tcl switches >build/log/path.log 2>&1 || { cat build/log/path.log; exit 1; }
+	@tail -1 build/log/path.log
+
+build/gds/mixer.gds build/netlist/mixer.spice: $(PATH_SIZING)
+
+build/extracted/mixer.spice: build/gds/mixer.gds build/netlist/mixer.spice signoff/mimga.toml
+	signoff extract signoff/mimga.toml mixer
+
+$(PATH_REPORT): $(PATH_SIZING) build/extracted/mixer.spice
+	tclsh sizing/path.tcl report >build/log/path_report.log 2>&1 || { cat build/log/path_report.log; exit 1; }
+	@tail -1 build/log/path_report.log
 
 # The study runs about 30 two-tone transients; it is not part of the flow
 study: $(STUDY)
@@ -68,7 +89,7 @@ build/decks/%.spice: xschem/tb_%.sch $(SOURCES) $(wildcard xschem/*.sym) xschem/
 # Sign-off and tests
 # ---------------------------------------------------------------------------
 
-build: layouts netlists decks
+build: layouts netlists decks $(PATH_REPORT)
 
 signoff: build
 	signoff run signoff/mimga.toml
@@ -92,7 +113,7 @@ build/study/iip3_step/%/spec/values.csv: build/decks/iip3.spice $(EXTRACTED) siz
 iip3-fine: build/decks/iip3.spice $(EXTRACTED)
 	tclsh sizing/iip3_step.tcl fine
 
-test: $(SIZING) $(EXTRACTED)
+test: $(SIZING) $(EXTRACTED) $(PATH_REPORT)
 	tclsh tests/all.tcl
 
 clean:

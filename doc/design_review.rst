@@ -146,9 +146,11 @@ until then.
      - Serious
      - The sizing script puts this term into the droop and SNDR budgets at
        the highest LO frequency.
-     - The leak rows of the sizing report (tau and loss at 500 MHz with
-       100 fF) and ``tests/equations.test`` (leak). The droop bench (step
-       6) and the SNDR check (step 9) are to come.
+     - The droop table of the path sizing at 50 to 500 MHz with the
+       C_out measured on the extracted gm_stage and mixer (Gm Stage Sizing
+       Study, section 7.4), checked by hand at tt in ``tests/path.test``,
+       and ``tests/equations.test`` (leak). The droop bench (step 6) and
+       the SNDR check (step 9) are to come.
    * - R11
      - Gm rises towards 5 GHz, so a measure of the fall to 0.707 finds no
        point and voids the other figures.
@@ -247,7 +249,9 @@ a row of the pending list until its block and bench land.
      - The gap at the ports must stay positive after the worst skew on
        both edges, the output rise is budgeted for the longest gap, and
        droop_pct gets a project limit at both skew extremes.
-     - Not built yet (step 6), ``plan:review:clock_gap_skew``.
+     - The clock table of issue 21 (finding P1 below). The droop bench's
+       skew cases and the droop row are not built yet (step 6),
+       ``plan:review:clock_gap_skew``.
    * - C2
      - A 2 ns reset through 100 ohm into 10 pF leaves about 13.5 % of the
        previous sample on the branch, where a 10-bit converter allows about
@@ -414,3 +418,102 @@ turned up the points below.
        iterations of the 10 ps form, figures within 0.006 dB and
        0.0008 dB/dB of it at every corner); the 10 ps form is
        ``make iip3-fine``. The whole CI run now fits its budget (R13).
+
+5 Findings of the Path Reviews
+==============================
+
+The review of steps 6 and 7 (P1 to P7) and the revision of the path plan
+(Q0 to Q5) were made before the mixer was built. The rows below name what
+covers each finding so far. The sizing figures come from ``make path`` on
+the sources of issue 21 (Gm Stage Sizing Study, section 7), and the
+sampler, the path block and their benches follow in the next steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - Row
+     - Finding
+     - Covered by
+   * - P1
+     - ±50 ps of skew closes a 50 ps LO gap, so tg ≥ 2·t_skew +
+       0.42·t_edge = 125 ps.
+     - The clock table ``benches/clocks.tcl`` refuses a nominal gap below
+       121 ps and a skewed gap below 21 ps (``tests/clocks.test``, one
+       grid step past each). The sizing report holds the highest held
+       level plus the swing of the widest gap under the level of 2 %
+       current loss at ff_hot (0.709 against 0.805 V), and that rule set
+       the mixer switch at four fingers. The droop bench's skew cases
+       follow with the path block.
+   * - P2
+     - The leak of the recharged mixer node exceeds the droop that Ro
+       alone allows, so droop_pct is held at the droop that costs 1 dB
+       of the path SNDR peak with the leak as an exponential window.
+     - The sizing report states the limit once, 16.00 %, and its droop at
+       500 MHz misses it (23.86 % at tt, 25.74 % at ff_hot);
+       ``tests/path.test`` checks the limit against a hand evaluation of
+       the SNDR procedure. The droop row of the path block follows.
+   * - P3
+     - Sine or DC stimuli read 2/π low or zero after the mixer.
+     - Not yet. The sampler bench's square-wave drive (step 6).
+   * - P4
+     - C_out carries the finished branch's level onto the fresh plates.
+     - The sizing report gives the carry with t_d = 0 (3.9 to 8.1 LSB)
+       and after the dump (0.002 to 0.107 LSB, held at 0.25 LSB), both
+       checked by hand at tt in ``tests/path.test``. The carry_lsb row of
+       the droop bench follows.
+   * - P5
+     - The CI budget had no room for the path.
+     - The core-minutes of each clean-clone run in the closing notes.
+   * - P6
+     - Transient benches had no valid starting point.
+     - Not yet. The sampler and droop benches (step 6).
+   * - P7
+     - A half swings its current by at most its DC current, so full
+       scale is out of reach at ss_cold.
+     - The sizing report gives the full-scale drive at each corner, the
+       smaller of 0.1 V and (2/π)·I·T/Cs (56.2 mV at ss_cold to 100 mV at
+       ff_hot), checked by hand at tt and at both bounds in
+       ``tests/path.test``.
+   * - Q0
+     - C_out is about 210 fF, not 100 fF.
+     - ``sizing/admittance.tcl`` reads it on the extracted gm_stage at
+       five corners (170.0 to 211.5 fF per side), and the sizing adds the
+       extracted mixer's input (17.6 to 20.9 fF). No script types C_out.
+       ``tests/admittance.test`` compares it at tt with a sum of its parts
+       (13 % apart, within 20 %). The split of the plan's Section 1.2 does
+       not hold: the gate-drain capacitance is about 9 % of C_out, and the
+       drain junction reaches the output only through 1/(1 + gm·Rs).
+   * - Q1
+     - The carry hand figure left out the leak, the mixer output nodes
+       and the LO phase.
+     - The clock table places the first LO hand-over 0.75 ns after each
+       phi fall and refuses an LO edge inside a hand-over. The carry
+       comparison of the droop bench follows.
+   * - Q2
+     - The square-wave drive lost the charge of the LO gaps.
+     - Not yet. The sampler bench (step 6). The sizing writes the
+       stage's part of C_out and the current of each half at every corner
+       into ``build/sizing/path.tcl`` for it.
+   * - Q3
+     - A long dead time raised the window's response at 1/Ti.
+     - The sizing report holds the response at 1/Ti at −30 dB or lower
+       (−31.40 dB with tg + t_d = 0.525 ns), sizes the reset switch for
+       5 Ω at every corner with 1 Ω left for wiring (4.33 Ω at ss_cold,
+       5.86 Ω at ff_hot), and prints the response of the leak's window at
+       each LO (−30.8 to −19.5 dB). Checked by hand in
+       ``tests/path.test``.
+   * - Q4
+     - A common-mode sweep reads Ro up to 21 times the differential
+       figure.
+     - Ro is read from the differential admittance and compared at tt
+       with a DC step of the outputs in opposite senses,
+       2·Δv/Δ(iop − ion), 175.9 against 172.6 kΩ
+       (``tests/admittance.test``).
+   * - Q5
+     - The clock rules refused the skew cases and accepted too short a
+       reset.
+     - The clock table applies its rules to the nominal edges, checks the
+       skew cases against the gap of 0.42·t_edge and the dump of
+       t_d ± 2·t_skew, and refuses a reset whose part before its phi rises
+       is shorter than tr − t_d (``tests/clocks.test``).

@@ -5,9 +5,11 @@
 set mimga_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $mimga_root mimga mimga.tcl]
 source [file join $mimga_root layout gm_stage.tcl]
+source [file join $mimga_root layout mixer.tcl]
 
 # Cells at their sized values name the entry of build/sizing/params.tcl
-# that sizing/sizing.tcl wrote; the others test the generators at a second
+# that sizing/sizing.tcl wrote (sized), or of build/sizing/path.tcl that
+# sizing/path.tcl wrote (path); the others test the generators at a second
 # size and in their other mode.
 namespace eval mimga {
     variable cells {
@@ -34,8 +36,11 @@ namespace eval mimga {
         mos_row_w         {generator mos_row     schematic mos_row          params {w 12.0 fingers 10}}
         gm_stage          {generator gm_stage    schematic gm_stage         sized design params {}}
         gm_stage_small    {generator gm_stage    schematic gm_stage         sized design params {fingers_in 12 fingers_bias 12 fingers_replica 6 rs_l 3.0 weak_load_units 4 filter_cap_w 30.0}}
+        mixer             {generator mixer       schematic mixer            path mixer params {}}
+        mixer_wide        {generator mixer       schematic mixer            params {w 4.0 fingers 4}}
     }
     variable sized_file [file join $mimga_root build sizing params.tcl]
+    variable path_file  [file join $mimga_root build sizing path.tcl]
 }
 
 proc mimga::cell_entry {cell} {
@@ -49,9 +54,23 @@ proc mimga::cell_entry {cell} {
 # Parameters of a listed cell before the generator's check
 proc mimga::cell_values {cell} {
     variable sized_file
+    variable path_file
     set entry [mimga::cell_entry $cell]
     set values {}
-    if {[dict exists $entry sized]} {
+    if {[dict exists $entry path]} {
+        if {![info exists mimga::path_sized]} {
+            if {![file readable $path_file]} {
+                error "$cell takes path sizing values, and $path_file is missing;\
+                    run make build/sizing/path.tcl"
+            }
+            source $path_file
+        }
+        set key [dict get $entry path]
+        if {![dict exists $mimga::path_sized $key]} {
+            error "$path_file holds no entry $key"
+        }
+        set values [dict get $mimga::path_sized $key]
+    } elseif {[dict exists $entry sized]} {
         if {![info exists mimga::sized]} {
             if {![file readable $sized_file]} {
                 error "$cell takes sized values, and $sized_file is missing; run make sizing"

@@ -15,12 +15,14 @@ proc mimga::switch_quad_defaults {} {
     return {w 4.0 l 0.15 fingers 4 dummies 1 body body well VDD}
 }
 
+# Two dummies a side would bring the dummy gate pads closer than the poly
+# spacing
 proc mimga::switch_quad_spec {} {
     return {
         w        {real 1.5 50}
         l        {real 0.15 5}
         fingers  {int 2 64}
-        dummies  {int 0 4}
+        dummies  {int 0 1}
         body     {name}
         well     {name}
     }

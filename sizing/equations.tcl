@@ -17,6 +17,13 @@ namespace eval mimga::sizing {
         vout_max_dbm  dbm
         vn_in_dbm_hz  dbm
     }
+
+    # optional path parameters: the leak's exponential window and the
+    # reset noise on the plates, both absent in the reference's model
+    variable path_options {
+        window_tau    positive
+        reset_noise   bits
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -76,6 +83,7 @@ proc mimga::sizing::checked {caller name value rule} {
 # refused so that a misspelt optional key does not fall back to its default.
 proc mimga::sizing::path_checked {caller params} {
     variable path_rules
+    variable path_options
     if {[catch {dict size $params}]} {
         error "$caller: params are not a key-value list"
     }
@@ -83,7 +91,7 @@ proc mimga::sizing::path_checked {caller params} {
         dict set params vn_in_dbm_hz -174
     }
     foreach key [dict keys $params] {
-        if {![dict exists $path_rules $key]} {
+        if {![dict exists $path_rules $key] && ![dict exists $path_options $key]} {
             error "$caller: unknown parameter '$key'"
         }
     }
@@ -94,6 +102,14 @@ proc mimga::sizing::path_checked {caller params} {
             error "$caller: parameter '$key' is missing"
         }
         dict set result $key [checked $caller $key [dict get $params $key] $rule]
+    }
+    dict for {key rule} $path_options {
+        if {[dict exists $params $key]} {
+            dict set result $key [checked $caller $key [dict get $params $key] $rule]
+        }
+    }
+    if {[dict exists $result reset_noise] && [dict get $result reset_noise] > 1} {
+        error "$caller: reset_noise [dict get $result reset_noise] is neither 0 nor 1"
     }
     return $result
 }
@@ -206,16 +222,32 @@ proc mimga::sizing::path_terms {params pin_dbm} {
     dict with params {}
     set mixer [expr {(2.0 / $pi)**2}]
 
+    # window: the rectangle of length ti, or the leak's exponential of
+    # time constant window_tau over the same length. gain is the weight
+    # of a constant current against the rectangle, energy the integral of
+    # the squared weight.
+    set gain 1.0
+    set energy $ti
+    if {[info exists window_tau]} {
+        set gain [expr {1.0 - [leak_loss $ti $window_tau]}]
+        set energy [expr {$window_tau / 2.0 * (1.0 - exp(-2.0 * $ti / $window_tau))}]
+    }
+
     # signal, all power at f_LO
     set signal_current [expr {[dbm_to_v2 $pin_dbm] * $gm**2 * $mixer}]
-    set sig_v2 [expr {$signal_current * ($ti / $cs)**2}]
+    set sig_v2 [expr {$signal_current * ($gain * $ti / $cs)**2}]
 
-    # input and Gm noise through the sinc window
+    # input and Gm noise through the window
     set noise_current [expr {([dbm_to_v2 $vn_in_dbm_hz] * $gm**2
         + 4.0 * $boltzmann * $temp * $gm) * $mixer}]
-    set noise_v2 [expr {$noise_current * $ti / (2.0 * $cs**2)}]
+    set noise_v2 [expr {$noise_current * $energy / (2.0 * $cs**2)}]
 
-    # third-order product
+    # reset noise, kT/Cs on each plate of the differential pair
+    if {[info exists reset_noise] && $reset_noise} {
+        set noise_v2 [expr {$noise_v2 + 2.0 * $boltzmann * $temp / $cs}]
+    }
+
+    # third-order product, windowed as the signal
     set im3_v2 [expr {$sig_v2 * 10.0**(-2.0 * ($iip3_dbm - $pin_dbm) / 10.0)}]
 
     # quantisation, full scale as rms of a sine
@@ -306,6 +338,129 @@ proc mimga::sizing::leak_loss {ti tau} {
             - $ratio**4 / 120.0}]
     }
     expr {1.0 - (1.0 - exp(-$ratio)) / $ratio}
+}
+
+# ---------------------------------------------------------------------------
+# Sampling window and hand-over
+# ---------------------------------------------------------------------------
+
+# Integration time of a branch, the window less the gap and the dump
+proc mimga::sizing::integration_time {ti tg t_d} {
+    set ti  [checked integration_time ti  $ti  positive]
+    set tg  [checked integration_time tg  $tg  nonnegative]
+    set t_d [checked integration_time t_d $t_d nonnegative]
+    if {$tg + $t_d >= $ti} {
+        error "integration_time: tg $tg and t_d $t_d leave nothing of ti $ti"
+    }
+    expr {$ti - $tg - $t_d}
+}
+
+# Response of a rectangular window of length t at 1/ti, against DC
+proc mimga::sizing::window_response {ti t} {
+    variable pi
+    set ti [checked window_response ti $ti positive]
+    set t  [checked window_response t  $t  positive]
+    set x [expr {$pi * $t / $ti}]
+    expr {abs(sin($x)) / $x}
+}
+
+# Response at 1/ti of the leak's window: charge entering at time s of a
+# window of length t reaches its end weighted by exp(-(t - s)/tau)
+proc mimga::sizing::exp_window_response {ti t tau} {
+    variable pi
+    set ti  [checked exp_window_response ti  $ti  positive]
+    set t   [checked exp_window_response t   $t   positive]
+    set tau [checked exp_window_response tau $tau positive]
+    set omega [expr {2.0 * $pi / $ti}]
+    set decay [expr {exp(-$t / $tau)}]
+    set real [expr {cos($omega * $t) - $decay}]
+    set imag [expr {-sin($omega * $t)}]
+    set pole [expr {hypot(1.0 / $tau, $omega)}]
+    expr {hypot($real, $imag) / $pole / ($tau * (1.0 - $decay))}
+}
+
+proc mimga::sizing::ratio_db {ratio} {
+    set ratio [checked ratio_db ratio $ratio positive]
+    expr {20.0 * log10($ratio)}
+}
+
+# Rise of a floating output node over the widest gap
+proc mimga::sizing::gap_swing {current tg t_skew c_out} {
+    set current [checked gap_swing current $current nonnegative]
+    set tg      [checked gap_swing tg      $tg      positive]
+    set t_skew  [checked gap_swing t_skew  $t_skew  nonnegative]
+    set c_out   [checked gap_swing c_out   $c_out   positive]
+    expr {$current * ($tg + 2.0 * $t_skew) / $c_out}
+}
+
+# LSB of a converter whose differential input spans +-2 full_scale, with
+# full_scale the peak of one side
+proc mimga::sizing::lsb {full_scale bits} {
+    set full_scale [checked lsb full_scale $full_scale positive]
+    set bits       [checked lsb bits       $bits       bits]
+    expr {4.0 * $full_scale / 2.0**$bits}
+}
+
+# Charge of the mixer input node carried onto the fresh plates, in LSB
+proc mimga::sizing::carry_lsb {c_out v_diff cs lsb} {
+    set c_out  [checked carry_lsb c_out  $c_out  nonnegative]
+    set v_diff [checked carry_lsb v_diff $v_diff nonnegative]
+    set cs     [checked carry_lsb cs     $cs     positive]
+    set lsb    [checked carry_lsb lsb    $lsb    positive]
+    expr {$c_out * $v_diff / $cs / $lsb}
+}
+
+# The carry left after the dump drains it through the reset switch
+proc mimga::sizing::dump_carry {carry t_d r_rst cs} {
+    set carry [checked dump_carry carry $carry nonnegative]
+    set t_d   [checked dump_carry t_d   $t_d   nonnegative]
+    set r_rst [checked dump_carry r_rst $r_rst positive]
+    set cs    [checked dump_carry cs    $cs    positive]
+    expr {$carry * exp(-$t_d / ($r_rst * $cs))}
+}
+
+# Largest output of one side: a tail-fed half swings its current by at
+# most its DC current, and the converter's full scale bounds it too
+proc mimga::sizing::full_scale_drive {full_scale current t cs} {
+    variable pi
+    set full_scale [checked full_scale_drive full_scale $full_scale positive]
+    set current    [checked full_scale_drive current    $current    positive]
+    set t          [checked full_scale_drive t          $t          positive]
+    set cs         [checked full_scale_drive cs         $cs         positive]
+    expr {min($full_scale, 2.0 / $pi * $current * $t / $cs)}
+}
+
+# Droop of the leak's window that costs cost_db of the SNDR peak of the
+# rectangular window, by bisection on the window's time constant
+proc mimga::sizing::droop_limit {params {cost_db 1.0}} {
+    set params  [path_checked droop_limit $params]
+    set cost_db [checked droop_limit cost_db $cost_db positive]
+    if {[dict exists $params window_tau]} {
+        error "droop_limit: params already hold a window_tau"
+    }
+    set ti [dict get $params ti]
+    set flat [dict get [sndr_peak $params -80 0 0.01] sndr_db]
+    set target [expr {$flat - $cost_db}]
+
+    # the SNDR peak falls as tau shrinks
+    set low [expr {$ti / 100.0}]
+    set high [expr {$ti * 1e6}]
+    set at_low [dict get [sndr_peak [dict replace $params window_tau $low] -80 0 0.01] sndr_db]
+    if {$at_low > $target} {
+        error "droop_limit: even tau = ti/100 costs less than $cost_db dB"
+    }
+    for {set step 0} {$step < 32} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set peak [dict get [sndr_peak [dict replace $params window_tau $middle] -80 0 0.01] sndr_db]
+        if {$peak > $target} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    set tau [expr {sqrt($low * $high)}]
+    dict create droop [leak_loss $ti $tau] tau $tau sndr_flat $flat \
+        sndr_limit [dict get [sndr_peak [dict replace $params window_tau $tau] -80 0 0.01] sndr_db]
 }
 
 # Common-mode ramp of the current-mode output on the sampling capacitor

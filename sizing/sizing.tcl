@@ -6,6 +6,7 @@ set here [file dirname [file normalize [info script]]]
 foreach part {spec kit sweeps stage equations} {
     source [file join $here $part.tcl]
 }
+source [file join [file dirname $here] benches clocks.tcl]
 
 namespace eval mimga::sizing {
 
@@ -49,16 +50,9 @@ namespace eval mimga::sizing {
         weak_load_l     18.0
         load_units      4
         v_load          0.9
-        switch_w        20.0
-        switch_l        0.15
-        switch_fingers  4
-        ti              20e-9
-        f_lo_max        500e6
-        c_out           100e-15
         cs              15e-12
         vcm             0.2
         signal_peak     0.1
-        current_fall    0.02
         low_supply      1.62
         iterations      6
         mismatch_seeds  20
@@ -259,6 +253,9 @@ proc mimga::sizing::headroom_checks {listname runs vdd} {
 
 proc mimga::sizing::main {argv} {
     variable choices
+
+    # the window comes from the clock table
+    dict set choices ti [dict get $mimga::clocks::defaults -ti]
     global here
     set root [file dirname $here]
     set spec_path [file join $root signoff mimga.limits.toml]
@@ -359,21 +356,17 @@ proc mimga::sizing::main {argv} {
             [expr {[dict get $shrunk high] * 1e3}]]
     }
 
-    # halves alone, collapse of the delivered current
+    # halves alone
     set halves [dict create]
-    set collapse [dict create]
     dict for {name corner} $corners {
         set run [file join $folder run $name]
         dict set halves $name [mimga::sizing::half_run $run $corner $design \
             [dict get $runs $name v_tail] [dict get $runs $name v_gate] $vout_cm]
-        dict set collapse $name [mimga::sizing::collapse_level $run $corner $design \
-            [dict get $choices vcm] [dict get $choices current_fall]]
     }
 
     # figures and checks per corner
     set rows {}
     set table {}
-    set r_lo [mimga::sizing::lo_leak_resistance [dict get $choices f_lo_max] [dict get $choices c_out]]
     dict for {name figures} $runs {
         set temp [expr {[dict get $corners $name temp] + 273.15}]
         set table_pfet [dict get $kit $name pfet]
@@ -394,10 +387,8 @@ proc mimga::sizing::main {argv} {
             [expr {4 * 1.380649e-23 * $temp * $gm_sim * $c}] \
             [mimga::sizing::noise_weak_load $temp $weak] 0]) * 1e12}]
         set ro [expr {(1 + $gm * $rs) / [dict get $figures gds_in]}]
-        set tau [mimga::sizing::leak_tau $ro $r_lo [dict get $choices cs]]
         set fraction [expr {[dict get $figures tail_ripple] / $gm_sim}]
         set sigma [mimga::sizing::ripple_gain_sigma $fraction [dict get $spread split]]
-        set level [dict get $collapse $name collapse_v]
 
         dict set table $name [dict create \
             gm_sim [expr {$gm_sim * 1e3}] gm_formula [expr {$gm_formula * 1e3}] \
@@ -406,9 +397,7 @@ proc mimga::sizing::main {argv} {
             noise_pred $noise_pred noise_sim [dict get $figures in_pa] \
             bw [dict get $figures bw_mhz] idd [dict get $figures idd_ma] \
             current [expr {$current * 1e3}] v_gate [dict get $figures v_gate] \
-            ripple_fraction $fraction ripple_sigma $sigma ro_kohm [expr {$ro / 1e3}] \
-            tau_ns [expr {$tau * 1e9}] leak [mimga::sizing::leak_loss [dict get $choices ti] $tau] \
-            collapse $level]
+            ripple_fraction $fraction ripple_sigma $sigma ro_kohm [expr {$ro / 1e3}]]
 
         mimga::sizing::record rows gm $name gm_ms [format %.4f [expr {$gm_sim * 1e3}]] \
             "[expr {$gm_low * 1e3}] to [expr {$gm_high * 1e3}]" \
@@ -427,8 +416,6 @@ proc mimga::sizing::main {argv} {
             "<= $idd_max" [expr {[dict get $figures idd_ma] <= $idd_max}]
         mimga::sizing::record rows ripple $name "ripple gain sigma" [format %.2e $sigma] \
             "<= 5e-4" [mimga::sizing::ripple_budget_ok $sigma]
-        mimga::sizing::record rows ramp $name "vcm + ramp + peak" [format %.3f $vout_cm] \
-            "<= [format %.3f $level]" [expr {$vout_cm <= $level}]
     }
     set gm_tt [expr {[dict get $runs tt gm_ms] * 1e-3}]
     mimga::sizing::record rows mismatch tt "Gm in the 3-sigma window" \
@@ -473,7 +460,7 @@ proc mimga::sizing::write_report {path design table rows window vout_cm cs_low s
         [dict get $sndr pin_dbm]]
     puts $handle ""
     set columns {gm_sim gm_formula gm_id df gamma c_formula c noise_pred noise_sim bw idd current v_gate
-        ripple_fraction ripple_sigma ro_kohm tau_ns leak collapse}
+        ripple_fraction ripple_sigma ro_kohm}
     puts $handle [format "%-18s %s" figure [join [lmap name [dict keys $table] {format %10s $name}] ""]]
     foreach column $columns {
         set line [format "%-18s" $column]

@@ -138,54 +138,6 @@ print c_unit
 }
 
 # ---------------------------------------------------------------------------
-# Delivered current against the held output level
-# ---------------------------------------------------------------------------
-
-# The stage of form C driving both outputs through closed nfet_01v8
-# switches, bodies on vcm, into a swept common-mode level. Returns the level
-# at which the delivered current has fallen by the given fraction.
-proc mimga::sizing::collapse_level {folder corner design vcm fall} {
-    set body [string map [list @VCM $vcm @FALL $fall @STAGE [mimga::sizing::stage_netlist $design C] \
-        @GUESS [dict get $design vbp_guess] \
-        @SW_W [dict get $design switch_w] @SW_L [dict get $design switch_l] @SW_F [dict get $design switch_fingers]] {
-@STAGE
-vdd VDD 0 {vdd}
-vss VSS 0 0
-xdut VDD VSS inp inn outp outn gm_core
-xswp outp lo held vcm sky130_fd_pr__nfet_01v8 w=@SW_W l=@SW_L nf=@SW_F
-xswn outn lo held vcm sky130_fd_pr__nfet_01v8 w=@SW_W l=@SW_L nf=@SW_F
-vlo lo 0 {vdd}
-vcm vcm 0 @VCM
-vheld held 0 @VCM
-.nodeset v(xdut.vbp)=@GUESS v(xdut.vbt)=@GUESS
-.control
-dc vheld @VCM 1.5 0.005
-let delivered = abs(i(vheld))
-let start = delivered[0]
-let level = 1.5
-let k = 0
-while k < length(delivered)
-  if delivered[k] < (1 - @FALL) * start
-    let level = v(held)[k]
-    break
-  end
-  let k = k + 1
-end
-let collapse_v = level
-let delivered_ma = start * 1000
-print collapse_v delivered_ma
-.endc
-}]
-    set figures [mimga::sizing::spice_run $folder collapse $corner $body]
-    foreach key {collapse_v delivered_ma} {
-        if {![dict exists $figures $key]} {
-            error "sweeps: the collapse run printed no $key"
-        }
-    }
-    return $figures
-}
-
-# ---------------------------------------------------------------------------
 # Channel noise
 # ---------------------------------------------------------------------------
 

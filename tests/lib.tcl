@@ -183,3 +183,34 @@ proc cap_mismatch {caps first second} {
     set b [dict get $caps $second]
     expr {abs($a - $b) / max($a, $b)}
 }
+
+# Coupling capacitance of each pair of nets in an extracted netlist, fF,
+# keyed by the two nets in sorted order and summed over their capacitors.
+# A capacitor line that does not read as two nets and a value in fF fails.
+proc pair_caps {spice} {
+    if {![file readable $spice]} {
+        error "cannot read $spice"
+    }
+    set handle [open $spice]
+    set text [read $handle]
+    close $handle
+    set pairs [dict create]
+    foreach line [regexp -all -inline -line {^C.*$} $text] {
+        if {![regexp {^C\S* (\S+) (\S+) ([0-9.eE+-]+)f\s*$} $line -> a b value]
+                || ![string is double -strict $value]} {
+            error "capacitor line not understood in $spice: '$line'"
+        }
+        if {$a eq $b} {
+            continue
+        }
+        set key [lsort [list $a $b]]
+        if {![dict exists $pairs $key]} {
+            dict set pairs $key 0.0
+        }
+        dict set pairs $key [expr {[dict get $pairs $key] + $value}]
+    }
+    if {[dict size $pairs] == 0} {
+        error "no coupling capacitance in $spice"
+    }
+    return $pairs
+}

@@ -23,7 +23,7 @@ foreach {name params result} {
     fingers-0   {fingers 0}      {switch_quad: fingers 0 is below the minimum 2}
     fingers-max {fingers 66}     {switch_quad: fingers 66 is above the maximum 64}
     dummies-neg {dummies -1}     {switch_quad: dummies -1 is below the minimum 0}
-    dummies-max {dummies 5}      {switch_quad: dummies 5 is above the maximum 4}
+    dummies-max {dummies 2}      {switch_quad: dummies 2 is above the maximum 1}
     garbled     {fingers four}   {switch_quad: fingers 'four' is not a whole number}
     unknown     {finger 4}       {switch_quad: unknown parameter 'finger'}
     clash       {body ip}        {switch_quad: port names clash: ip in op on lo_p lo_n ip VDD}

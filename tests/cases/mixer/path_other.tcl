@@ -1,0 +1,7 @@
+# path.tcl, written by sizing/path.tcl; do not edit
+namespace eval mimga {
+    variable path_sized {
+        mixer {w 3.00 l 0.15 fingers 6}
+        reset {w 5.00 l 0.15 fingers 8}
+    }
+}

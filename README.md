@@ -18,10 +18,17 @@ project's root:
 `make` starts with `sizing/sizing.tcl`, which sizes the Gm stage from the
 specification and ngspice sweeps of the kit, and writes
 `build/sizing/params.tcl` and `build/sizing/report.txt`. The cell table
-takes its sized cells from that file. `make study` runs the comparison of
+takes its sized cells from that file. Once gm_stage is built and
+extracted, `tclsh sizing/path.tcl switches` reads the output admittance of
+the extracted stage, sizes the mixer, phi and reset switches and writes
+`build/sizing/path.tcl`, from which the mixer takes its switches. After the
+mixer is extracted, `tclsh sizing/path.tcl report` writes the budget of the
+sampling window to `build/sizing/path_report.txt` (`make path` runs both).
+`make study` runs the comparison of
 the two output forms (about 30 two-tone transients), which is not part of
-the flow. `make test` first builds and extracts gm_stage, because some tests
-characterise the extracted stage. `.ci/run` installs what the flow needs,
+the flow. `make test` first builds and extracts gm_stage and the mixer and
+runs the path sizing, because some tests characterise them. `.ci/run`
+installs what the flow needs,
 runs `make test`, builds with `make build` and runs `signoff run
 signoff/mimga.toml` once, then prints `signoff/pending` and its own
 elapsed time.
@@ -61,6 +68,7 @@ a second size. Parameters are given as a Tcl key-value list.
 | mim_array  | w 10, l 10, caps 4, units 4, dummies 1, bottom VSS                                   | c1 .. c4 VSS           |
 | mos_row    | type pfet, w 2.0, l 0.5, fingers 4, dummies 1                                        | g d s                  |
 | mim_pair   | w 5.7, l 5.7                                                                         | t1 b1 t2 b2            |
+| mixer      | w 2.0, l 0.15, fingers 4, dummies 1 (sized: build/sizing/path.tcl)                   | VDD VSS vcm in_p in_n lo_p lo_n out_p out_n |
 
 pfet_pair places the two pfet_01v8 devices as A | B B | A. In split mode
 each quarter sits in its own n-well with a tap ring on its own source, so
@@ -108,6 +116,18 @@ tracks lie above the ring and the drain track below it, all on metal3.
 mim_pair draws two equal cap_mim_m3_1 capacitors side by side, each with
 its own bottom plate, for the cross-coupled capacitors of a differential
 stage. Top plates reach metal3 tracks above, bottom plates tracks below.
+
+mixer (`layout/mixer.tcl`) draws the four nfet_01v8 switches of the
+double-balanced mixer from the rows and rings of the switch quad, in_p to
+out_p and in_n to out_n on lo_p, in_p to out_n and in_n to out_p on lo_n.
+The isolated p-well is tied to vcm through its p-tap ring, the deep n-well
+to VDD through its n-well ring, and an outer p-tap ring on VSS surrounds
+both. Every phase shape has an image turned by 180 degrees about the
+quad's centre, so that lo_p and lo_n each couple equally to out_p and
+out_n. The inputs leave on metal2 at the left edge, facing the Gm stage,
+the outputs on metal3 at the right edge, facing the sampler, the phases
+on metal3 at the top and vcm, VDD and VSS at the bottom. The switch size
+is the mixer entry of `build/sizing/path.tcl`.
 
 ## 4 Blocks
 
@@ -157,6 +177,17 @@ inputs held and prints psrr_db = 20·log10(|Gm(20 MHz)|·v_ripple/|iop −
 ion|); without mismatch that figure reads only the symmetry of the
 layout, and its Monte Carlo rows carry the real one.
 
+The path benches take their clocks from `benches/clocks.tcl`, which holds
+the phases of one period of the two sampler branches and the LO (Ti =
+20 ns, tr = 2 ns, tg = 125 ps, t_d = 0.4 ns, the LO at 500 MHz and its
+first hand-over 0.75 ns after each phi fall), refuses a table that breaks
+the rules of Mimga Architecture, Section 1.3, and writes the PWL sources
+of lo_p, lo_n, phi_a, phi_b, rst_a and rst_b:
+
+    source benches/clocks.tcl
+    set table [mimga::clocks::table -f_lo 250e6 -skew shrink -periods 3]
+    puts [mimga::clocks::pwl $table]
+
 `MIMGA_CELL=pfet_pair MIMGA_PARAMS="fingers 8" magic -dnull -noconsole -rcfile
 $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl` builds a
 listed cell at other values while designing.
@@ -166,9 +197,9 @@ listed cell at other values while designing.
 | Folder   | Contents                                                      |
 |----------|---------------------------------------------------------------|
 | mimga/   | Magic Tcl cell generators                                     |
-| sizing/  | Sizing script, its equations and the output-form study        |
-| layout/  | Cell table, the Magic build script and the gm_stage floor plan |
-| benches/ | Post scripts that read the testbenches' runs                  |
+| sizing/  | Sizing scripts of the stage and the path, their equations and the output-form study |
+| layout/  | Cell table, the Magic build script, the gm_stage floor plan and the mixer |
+| benches/ | Post scripts that read the testbenches' runs, the clock table |
 | xschem/  | Schematics, symbols, testbenches and the netlisting scripts   |
 | signoff/ | Sign-off configuration, the locked limits, the pending list   |
 | tests/   | tcltest suites, test inputs (cases) and planted faults        |
