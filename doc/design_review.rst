@@ -424,8 +424,8 @@ turned up the points below.
 
 The review of steps 6 and 7 (P1 to P7) and the revision of the path plan
 (Q0 to Q5) were made before the mixer was built. The rows below name what
-covers each finding so far. The sizing figures come from ``make path`` on
-the sources of issue 21 (Gm Stage Sizing Study, section 7), and the
+covers each finding so far. The sizing figures come from ``make path`` at
+commit 4cd59f0 (Gm Stage Sizing Study, section 7), and the
 sampler, the path block and their benches follow in the next steps.
 
 .. list-table::
