@@ -51,7 +51,12 @@ build/gds/mixer.gds build/netlist/mixer.spice: $(PATH_SIZING)
 build/extracted/mixer.spice: build/gds/mixer.gds build/netlist/mixer.spice signoff/mimga.toml
 	signoff extract signoff/mimga.toml mixer
 
-$(PATH_REPORT): $(PATH_SIZING) build/extracted/mixer.spice
+build/gds/sampler.gds build/netlist/sampler.spice: $(PATH_SIZING)
+
+build/extracted/sampler.spice: build/gds/sampler.gds build/netlist/sampler.spice signoff/mimga.toml
+	signoff extract signoff/mimga.toml sampler
+
+$(PATH_REPORT): $(PATH_SIZING) build/extracted/mixer.spice build/extracted/sampler.spice
 	tclsh sizing/path.tcl report >build/log/path_report.log 2>&1 || { cat build/log/path_report.log; exit 1; }
 	@tail -1 build/log/path_report.log
 
@@ -80,10 +85,19 @@ build/netlist/%.spice: $(SOURCES) $(wildcard xschem/*.sch) xschem/xschemrc xsche
 	tclsh xschem/netlist.tcl $*
 
 # Testbenches netlisted to plain ngspice decks
-decks: $(BENCHES:%=build/decks/%.spice)
+decks: $(BENCHES:%=build/decks/%.spice) build/decks/sampler_lo50.spice
 
 build/decks/%.spice: xschem/tb_%.sch $(SOURCES) $(wildcard xschem/*.sym) xschem/xschemrc xschem/deck.tcl
 	tclsh xschem/deck.tcl $*
+
+# The sampler deck takes its drive and clocks from the path sizing; its
+# 50 MHz variant serves the swing test
+SAMPLER_DECKS := build/decks/sampler.spice build/decks/sampler_lo50.spice
+
+$(SAMPLER_DECKS): benches/sampler_deck.tcl benches/clocks.tcl sizing/path.tcl $(PATH_SIZING)
+
+build/decks/sampler_lo50.spice: xschem/tb_sampler.sch $(SOURCES) $(wildcard xschem/*.sym) xschem/xschemrc xschem/deck.tcl
+	tclsh xschem/deck.tcl sampler -as sampler_lo50 -options "-f_lo 50e6"
 
 # ---------------------------------------------------------------------------
 # Sign-off and tests
@@ -113,7 +127,7 @@ build/study/iip3_step/%/spec/values.csv: build/decks/iip3.spice $(EXTRACTED) siz
 iip3-fine: build/decks/iip3.spice $(EXTRACTED)
 	tclsh sizing/iip3_step.tcl fine
 
-test: $(SIZING) $(EXTRACTED) $(PATH_REPORT)
+test: $(SIZING) $(EXTRACTED) $(PATH_REPORT) $(SAMPLER_DECKS)
 	tclsh tests/all.tcl
 
 clean:

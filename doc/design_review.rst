@@ -228,8 +228,8 @@ until then.
 ============================
 
 A second reading of the plan and the specification gave the four cases
-below. Cases C1, C2 and C4 concern blocks that are not built yet and could
-not be simulated. C3 was run on the sized stage of step 2. Each is kept as
+below. Cases C1 and C4 concern blocks that are not built yet and could
+not be simulated, and C2 is covered by the sampler bench. C3 was run on the sized stage of step 2. Each is kept as
 a row of the pending list until its block and bench land.
 
 .. list-table::
@@ -261,7 +261,12 @@ a row of the pending list until its block and bench land.
        zero-signal window on the same branch, and the residue must stay
        below half an LSB of 10 bits at every corner. That needs a reset
        path near 26 ohm or a longer reset.
-     - Not built yet (step 6), ``plan:review:reset_residue``.
+     - The sampler bench on the extracted mixer and sampler reads
+       branch A after a full-scale window and then a window without
+       signal, and the project row reset_residue holds it at 0.5 LSB:
+       0.011 to 0.284 LSB over the corners in the ``signoff run`` of the
+       sampler's commit. The row is on cell sampler, not on the droop
+       bench of the plan.
    * - C3
      - Gm is judged only without mismatch. A 2.2 mV offset in a
        constant-gm core with 50 mV across its resistor moves Gm by about
@@ -425,8 +430,9 @@ turned up the points below.
 The review of steps 6 and 7 (P1 to P7) and the revision of the path plan
 (Q0 to Q5) were made before the mixer was built. The rows below name what
 covers each finding so far. The sizing figures come from ``make path`` at
-commit 4cd59f0 (Gm Stage Sizing Study, section 7), and the
-sampler, the path block and their benches follow in the next steps.
+commit 4cd59f0 and of ``make build`` at the sampler's commit (Gm Stage
+Sizing Study, section 7). The path block and the droop bench follow in
+the next step.
 
 .. list-table::
    :header-rows: 1
@@ -455,7 +461,14 @@ sampler, the path block and their benches follow in the next steps.
        the SNDR procedure. The droop row of the path block follows.
    * - P3
      - Sine or DC stimuli read 2/π low or zero after the mixer.
-     - Not yet. The sampler bench's square-wave drive (step 6).
+     - The sampler bench drives square-wave currents synchronous with
+       the LO. Its swing at tt misses the plan's hand figure by 23.1 % at
+       500 MHz and 3.3 % at 50 MHz (bound 2 %, ``tests/sampler_bench.test``
+       at the sampler's commit, listed in ``signoff/pending``), because
+       the figure leaves out the switches' drop that each hand-over moves
+       between the plates (Gm Stage Sizing Study, section 7.7). The
+       reversed current reverses the swing. The droop bench's decay fit
+       follows with the path block.
    * - P4
      - C_out carries the finished branch's level onto the fresh plates.
      - The sizing report gives the carry with t_d = 0 (3.9 to 8.1 LSB)
@@ -467,7 +480,10 @@ sampler, the path block and their benches follow in the next steps.
      - The core-minutes of each clean-clone run in the closing notes.
    * - P6
      - Transient benches had no valid starting point.
-     - Not yet. The sampler and droop benches (step 6).
+     - The sampler bench starts every node of the path at vcm from .ic,
+       ramps its sources over 1 ns and discards its first two windows
+       (``signoff run`` of the sampler's commit, every corner). The
+       droop bench follows.
    * - P7
      - A half swings its current by at most its DC current, so full
        scale is out of reach at ss_cold.
@@ -492,9 +508,15 @@ sampler, the path block and their benches follow in the next steps.
        comparison of the droop bench follows.
    * - Q2
      - The square-wave drive lost the charge of the LO gaps.
-     - Not yet. The sampler bench (step 6). The sizing writes the
-       stage's part of C_out and the current of each half at every corner
-       into ``build/sizing/path.tcl`` for it.
+     - The sampler bench flips its square wave at every LO hand-over, at
+       the fall of the outgoing phase (``tests/sampler_bench.test`` at 500
+       and 50 MHz), and each source carries only the stage's part of
+       C_out that the sizing writes for its corner. The deck picks that
+       row from the temperature and the MIM corner, and the post script
+       refuses a run whose row is not its corner's. With ideal switches
+       the swing agrees with the hand figure that holds the reset offset
+       and the series-switch term within 2.0 % at 500 MHz and 0.13 % at
+       50 MHz.
    * - Q3
      - A long dead time raised the window's response at 1/Ti.
      - The sizing report holds the response at 1/Ti at −30 dB or lower

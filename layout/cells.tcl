@@ -6,6 +6,7 @@ set mimga_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $mimga_root mimga mimga.tcl]
 source [file join $mimga_root layout gm_stage.tcl]
 source [file join $mimga_root layout mixer.tcl]
+source [file join $mimga_root layout sampler.tcl]
 
 # Cells at their sized values name the entry of build/sizing/params.tcl
 # that sizing/sizing.tcl wrote (sized), or of build/sizing/path.tcl that
@@ -38,6 +39,8 @@ namespace eval mimga {
         gm_stage_small    {generator gm_stage    schematic gm_stage         sized design params {fingers_in 12 fingers_bias 12 fingers_replica 6 rs_l 3.0 weak_load_units 4 filter_cap_w 30.0}}
         mixer             {generator mixer       schematic mixer            path mixer params {}}
         mixer_wide        {generator mixer       schematic mixer            params {w 4.0 fingers 4}}
+        sampler           {generator sampler     schematic sampler          path sampler params {}}
+        sampler_small     {generator sampler     schematic sampler          params {cap_l 18.0}}
     }
     variable sized_file [file join $mimga_root build sizing params.tcl]
     variable path_file  [file join $mimga_root build sizing path.tcl]

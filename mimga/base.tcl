@@ -3,7 +3,8 @@
 # ---------------------------------------------------------------------------
 
 namespace eval mimga {
-    variable grid 0.005
+    variable grid   0.005
+    variable origin {0.0 0.0}
 }
 
 # ---------------------------------------------------------------------------
@@ -89,11 +90,25 @@ proc mimga::snap {value} {
 }
 
 proc mimga::set_box {x1 y1 x2 y2} {
-    set xl [mimga::snap [expr {min($x1, $x2)}]]
-    set xh [mimga::snap [expr {max($x1, $x2)}]]
-    set yl [mimga::snap [expr {min($y1, $y2)}]]
-    set yh [mimga::snap [expr {max($y1, $y2)}]]
+    variable origin
+    lassign $origin dx dy
+    set xl [mimga::snap [expr {min($x1, $x2) + $dx}]]
+    set xh [mimga::snap [expr {max($x1, $x2) + $dx}]]
+    set yl [mimga::snap [expr {min($y1, $y2) + $dy}]]
+    set yh [mimga::snap [expr {max($y1, $y2) + $dy}]]
     magic::box values ${xl}um ${yl}um ${xh}um ${yh}um
+}
+
+# Runs script with every shape it draws moved by dx, dy, so that a
+# primitive drawn about the origin can be placed elsewhere in a flat cell
+proc mimga::shifted {dx dy script} {
+    variable origin
+    set saved $origin
+    lassign $origin x y
+    set origin [list [expr {$x + $dx}] [expr {$y + $dy}]]
+    catch {uplevel 1 $script} result options
+    set origin $saved
+    return -options $options $result
 }
 
 proc mimga::paint {layer x1 y1 x2 y2} {
@@ -109,7 +124,14 @@ proc mimga::port {name layer x1 y1 x2 y2} {
     if {![info exists port_index]} {
         set port_index 0
     }
-    lappend port_log [list $name $layer $x1 $y1 $x2 $y2]
+    variable origin
+    lassign $origin dx dy
+    if {$dx != 0 || $dy != 0} {
+        lappend port_log [list $name $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
+            [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    } else {
+        lappend port_log [list $name $layer $x1 $y1 $x2 $y2]
+    }
     mimga::set_box $x1 $y1 $x2 $y2
     magic::label $name FreeSans 0.1um 0 0 0 c $layer
     magic::select area label

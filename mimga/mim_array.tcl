@@ -10,8 +10,9 @@ namespace eval mimga {}
 
 # w and l are the capm sides of one unit along x and y, as Magic extracts
 # them. Units come in pairs about the array centre, so units must be even.
+# rows 0 takes the squarest grid.
 proc mimga::mim_array_defaults {} {
-    return {w 10 l 10 caps 4 units 4 dummies 1 bottom VSS}
+    return {w 10 l 10 caps 4 units 4 dummies 1 bottom VSS rows 0}
 }
 
 proc mimga::mim_array_spec {} {
@@ -22,6 +23,7 @@ proc mimga::mim_array_spec {} {
         units    {int 2 16}
         dummies  {int 0 2}
         bottom   {name}
+        rows     {int 0 32}
     }
 }
 
@@ -38,6 +40,16 @@ proc mimga::mim_array_check {{overrides {}}} {
     if {$units % 2 != 0} {
         error "mim_array: units $units is odd; a common centroid needs every\
             capacitor's units in pairs about the centre"
+    }
+    set rows [dict get $params rows]
+    if {$rows > 0} {
+        set caps [dict get $params caps]
+        set step [expr {$caps == 4 ? 4 : 2}]
+        set total [expr {$caps * $units}]
+        if {$rows % $step != 0 || $total % $rows != 0 || ($total / $rows) % 2 != 0} {
+            error "mim_array: rows $rows does not suit $caps capacitors of $units units;\
+                rows must be a multiple of $step that leaves an even count of columns"
+        }
     }
     set ports [mimga::mim_array_ports $params]
     if {[llength [lsort -unique $ports]] != [llength $ports]} {
@@ -65,10 +77,15 @@ proc mimga::mim_array_rises {params name} {
 }
 
 # Rows and columns of active units. Both are even, and four capacitors take
-# rows in fours. Of those shapes the squarest is taken, the wider on a tie.
+# rows in fours. Of those shapes the squarest is taken, the wider on a tie,
+# unless rows is given.
 proc mimga::mim_array_grid {params} {
     set caps [dict get $params caps]
     set total [expr {$caps * [dict get $params units]}]
+    set rows [dict get $params rows]
+    if {$rows > 0} {
+        return [list $rows [expr {$total / $rows}]]
+    }
     set step [expr {$caps == 4 ? 4 : 2}]
     set best {}
     for {set rows $step} {$rows <= $total / 2} {incr rows $step} {
@@ -211,21 +228,62 @@ proc mimga::mim::tie {xs y w l ends} {
     }
 }
 
+# Box of the bottom plate about the origin. It runs under the outer
+# channels too where no dummy row covers them, so that their tracks see
+# the same plate as the inner ones.
+proc mimga::mim::plane {params} {
+    variable col_gap
+    variable plane_margin
+    set order [mimga::mim_array_order $params]
+    set channel [mimga::mim::channel]
+    set half_x [expr {([llength [lindex $order 0]] * ([dict get $params w] + $col_gap) - $col_gap) / 2.0}]
+    set half_y [expr {([llength $order] * ([dict get $params l] + $channel) - $channel) / 2.0}]
+    set reach_y [expr {$half_y + $plane_margin}]
+    if {[dict get $params dummies] == 0} {
+        set reach_y [expr {$reach_y + $channel}]
+    }
+    list [expr {-$half_x - $plane_margin}] -$reach_y [expr {$half_x + $plane_margin}] $reach_y
+}
+
 # ---------------------------------------------------------------------------
 # Draw
 # ---------------------------------------------------------------------------
 
 proc mimga::mim_array_draw {params} {
-    variable mim::col_gap
-    variable mim::track
-    variable mim::edge_gap
-    variable mim::shield
-    variable mim::via3
-    variable mim::via4
     variable mim::trunk
-    variable mim::trunk_gap
-    variable mim::trunk_pitch
     variable mim::plane_margin
+    set geometry [mimga::mim::draw $params]
+    set trunks [dict get $geometry trunks]
+    set high [dict get $geometry high]
+
+    # ports: top plates at the top of their trunks, bottom plate on metal3
+    mimga::reset_ports
+    foreach name [mimga::mim_array_caps $params] {
+        set x [dict get $trunks $name]
+        mimga::port $name m5 [expr {$x - $trunk / 2.0}] [expr {$high - $trunk}] \
+            [expr {$x + $trunk / 2.0}] $high
+    }
+    lassign [dict get $geometry plane] x1 y1
+    mimga::port [dict get $params bottom] m3 $x1 $y1 \
+        [expr {$x1 + $plane_margin}] [expr {$y1 + $plane_margin}]
+}
+
+# Units, tracks, shields and trunks of the array, centred on the origin.
+# Returns the geometry that a cell around the array connects to: trunks
+# (x of each capacitor's trunk), low and high (the trunks' ends), tracks
+# (each capacitor's track spans in y), shields (y of each shield), plane
+# (the bottom plate), reach (x of the tracks' ends) and half_x, half_y.
+proc mimga::mim::draw {params} {
+    variable col_gap
+    variable track
+    variable edge_gap
+    variable shield
+    variable via3
+    variable via4
+    variable trunk
+    variable trunk_gap
+    variable trunk_pitch
+    variable plane_margin
     set w [dict get $params w]
     set l [dict get $params l]
     set names [mimga::mim_array_caps $params]
@@ -238,15 +296,8 @@ proc mimga::mim_array_draw {params} {
     set half_x [expr {($cols * $pitch_x - $col_gap) / 2.0}]
     set half_y [expr {($rows * $pitch_y - $channel) / 2.0}]
 
-    # bottom plate first, because capm painted later takes its place. It
-    # runs under the outer channels too where no dummy row covers them, so
-    # that their tracks see the same plate as the inner ones.
-    set reach_y [expr {$half_y + $plane_margin}]
-    if {[dict get $params dummies] == 0} {
-        set reach_y [expr {$reach_y + $channel}]
-    }
-    set plane [list [expr {-$half_x - $plane_margin}] -$reach_y \
-        [expr {$half_x + $plane_margin}] $reach_y]
+    # bottom plate first, because capm painted later takes its place
+    set plane [mimga::mim::plane $params]
     mimga::paint m3 {*}$plane
 
     # trunks: up-going capacitors on the left, their partners mirrored
@@ -334,16 +385,8 @@ proc mimga::mim_array_draw {params} {
         }
     }
 
-    # ports: top plates at the top of their trunks, bottom plate on metal3
-    mimga::reset_ports
-    foreach name $names {
-        set x [dict get $trunks $name]
-        mimga::port $name m5 [expr {$x - $trunk / 2.0}] [expr {$high - $trunk}] \
-            [expr {$x + $trunk / 2.0}] $high
-    }
-    lassign $plane x1 y1
-    mimga::port [dict get $params bottom] m3 $x1 $y1 \
-        [expr {$x1 + $plane_margin}] [expr {$y1 + $plane_margin}]
+    dict create trunks $trunks low $low high $high tracks $spans shields [dict keys $shields] \
+        plane $plane reach $reach half_x $half_x half_y $half_y
 }
 
 # ---------------------------------------------------------------------------

@@ -29,6 +29,8 @@ namespace eval mimga::sizing {
         collapse_step     0.05
         current_fall      0.02
         stripe            0.29
+        cap_w             16.0
+        cap_units         16
     }
 }
 
@@ -314,7 +316,10 @@ proc mimga::sizing::path_switches {root folder} {
         $vcm $vcm [expr {$r_rst_max - $r_rst_wiring}]] reset_fingers
     set reset [list $reset_finger_w $reset_l $reset_fingers]
 
-    set mim_tt [mim_sweep [file join $folder run tt] [dict get $corners tt] 10.0]
+    # sampler units: capm width fixed, length from the kit model at tt so
+    # that cap_units of them make the design's Cs
+    set tt_run [file join $folder run tt]
+    set cap [mim_unit_length $tt_run [dict get $corners tt] $cap_w $cap_units [dict get $design cs]]
     set figures {}
     dict for {name corner} $corners {
         set run [file join $folder run $name]
@@ -327,7 +332,10 @@ proc mimga::sizing::path_switches {root folder} {
         } else {
             set collapse [path_collapse $run $corner $netlist $switch $vcm $current_fall $collapse_step]
         }
-        set cs [expr {[dict get $design cs] * [mim_sweep $run $corner 10.0] / $mim_tt}]
+        set cs [expr {$cap_units * [mim_unit_cap $run $corner $cap_w [dict get $cap l]]}]
+        set i_dc [dict get $at i_dc]
+        set i_fs [expr {[full_scale_drive $full_scale $i_dc [dict get $timing t] $cs] * $cs \
+            / [dict get $timing t]}]
         dict set figures $name [dict create \
             c_gm        [dict get $summary c_max] \
             c_gm_min    [dict get $summary c_min] \
@@ -335,14 +343,32 @@ proc mimga::sizing::path_switches {root folder} {
             ro          [dict get $at ro] \
             ro_min      [dict get $summary ro_min] \
             ro_max      [dict get $summary ro_max] \
-            i_dc        [dict get $at i_dc] \
+            i_dc        $i_dc \
+            i_fs        $i_fs \
             ron         [switch_ron $run $corner $switch $level $vcm] \
             r_reset     [switch_ron $run $corner $reset $vcm $vcm] \
             collapse    [dict get $collapse collapse_v] \
             cs          $cs]
     }
     dict create switch $switch reset $reset timing $timing figures $figures \
-        level $level vcm $vcm bound $bound
+        level $level vcm $vcm bound $bound cap [dict merge $cap [dict create w $cap_w units $cap_units]]
+}
+
+# Unit length on the 0.02 um grid whose units together come nearest to the
+# capacitance asked; the kit's unit is linear in l, so two runs fix it
+proc mimga::sizing::mim_unit_length {folder corner w units target} {
+    set short [mim_unit_cap $folder $corner $w 10.0]
+    set long [mim_unit_cap $folder $corner $w 20.0]
+    set slope [expr {($long - $short) / 10.0}]
+    if {$slope <= 0} {
+        error "path: the cap_mim_m3_1 unit does not grow with its length"
+    }
+    set l [expr {10.0 + ($target / $units - $short) / $slope}]
+    set l [expr {0.02 * round($l / 0.02)}]
+    if {$l < 2.0 || $l > 30.0} {
+        error [format "path: %d units of %.2f um need l %.2f um, outside 2 to 30 um" $units $w $l]
+    }
+    dict create l [format %.2f $l] c [expr {$units * [mim_unit_cap $folder $corner $w $l]}]
 }
 
 proc mimga::sizing::size_dict {size} {
@@ -358,6 +384,12 @@ proc mimga::sizing::write_path {path sized} {
     puts $handle "        mixer {[size_dict [dict get $sized switch]]}"
     puts $handle "        phi {[size_dict [dict get $sized switch]]}"
     puts $handle "        reset {[size_dict [dict get $sized reset]]}"
+    lassign [dict get $sized switch] phi_w phi_l phi_fingers
+    lassign [dict get $sized reset] reset_w reset_l reset_fingers
+    set cap [dict get $sized cap]
+    puts $handle [format "        sampler {phi_w %.2f phi_l %s phi_fingers %d reset_w %.2f reset_l %s\
+        reset_fingers %d cap_w %.2f cap_l %.2f units %d}" $phi_w $phi_l $phi_fingers \
+        $reset_w $reset_l $reset_fingers [dict get $cap w] [dict get $cap l] [dict get $cap units]]
     puts $handle "        level [format %.4f [dict get $sized level]]"
     puts $handle "        vcm [format %.4f [dict get $sized vcm]]"
     puts $handle "        ron_bound [format %.4g [dict get $sized bound]]"
@@ -389,13 +421,13 @@ proc mimga::sizing::read_path {path} {
         error "path: $path holds no path_sized"
     }
     set sized $::mimga::path_sized
-    foreach key {mixer reset level vcm timing corners} {
+    foreach key {mixer reset sampler level vcm timing corners} {
         if {![dict exists $sized $key]} {
             error "path: $path holds no $key"
         }
     }
     dict for {name values} [dict get $sized corners] {
-        foreach key {c_gm c_sw ro i_dc ron r_reset collapse cs} {
+        foreach key {c_gm c_sw ro i_dc i_fs ron r_reset collapse cs} {
             if {![dict exists $values $key] || ![finite [dict get $values $key]]} {
                 error "path: $path has no number $key at $name"
             }
@@ -475,6 +507,41 @@ print c_mix
     return $result
 }
 
+# Capacitance of each plate of the extracted sampler with every switch
+# open and the inputs and vcm held, as {outa_p C outa_n C outb_p C outb_n C}
+proc mimga::sizing::sampler_plate_caps {folder corner netlist vcm freq} {
+    variable pi
+    if {![file readable $netlist]} {
+        error "path: cannot read $netlist; run make build/extracted/sampler.spice"
+    }
+    set plates {outa_p outa_n outb_p outb_n}
+    set result {}
+    foreach plate $plates {
+        set lines [list ".include $netlist" \
+            "xsam VDD VSS vcm in_p in_n phi_a phi_b rst_a rst_b outa_p outa_n outb_p outb_n sampler" \
+            "vdd VDD 0 {vdd}" "vss VSS 0 0" [format "vvcm vcm 0 %.4f" $vcm] \
+            [format "vin_p in_p 0 %.4f" $vcm] [format "vin_n in_n 0 %.4f" $vcm]]
+        foreach clock {phi_a phi_b rst_a rst_b} {
+            lappend lines "v$clock $clock 0 0"
+        }
+        foreach other $plates {
+            if {$other eq $plate} {
+                lappend lines [format "vplate %s 0 dc %.4f ac 1" $other $vcm]
+            } else {
+                lappend lines [format "v%s %s 0 %.4f" $other $other $vcm]
+            }
+        }
+        lappend lines ".control" "ac lin 1 $freq $freq" \
+            [format "let c_plate = imag(-i(vplate)) / (2 * %.15g * %g)" $pi $freq] "print c_plate" ".endc"
+        set figures [spice_run $folder sampler_$plate $corner "\n[join $lines \n]\n"]
+        if {![dict exists $figures c_plate] || [dict get $figures c_plate] <= 0} {
+            error "path: the sampler run printed no positive c_plate at $plate"
+        }
+        dict set result $plate [dict get $figures c_plate]
+    }
+    return $result
+}
+
 # ---------------------------------------------------------------------------
 # Budget
 # ---------------------------------------------------------------------------
@@ -516,6 +583,7 @@ proc mimga::sizing::path_report {root folder} {
     set spec [read_toml [file join $root signoff mimga.limits.toml]]
     set corners [spec_corners $spec]
     set netlist [file join $root build extracted mixer.spice]
+    set sampler_netlist [file join $root build extracted sampler.spice]
     set timing [path_timing]
     set level [dict get $sized level]
     set vcm [dict get $sized vcm]
@@ -529,6 +597,14 @@ proc mimga::sizing::path_report {root folder} {
         }
         set values [dict get $sized corners $name]
         set c_mix [mixer_input_cap [file join $folder run $name] $corner $netlist $level $vcm 50e6]
+
+        # the budget takes the least plate of the extracted sampler
+        set plates [dict values [sampler_plate_caps [file join $folder run $name] $corner \
+            $sampler_netlist $vcm 10e6]]
+        set least [tcl::mathfunc::min {*}$plates]
+        set spread [expr {([tcl::mathfunc::max {*}$plates] - $least) / $least}]
+        set values [dict merge $values [dict create cs_model [dict get $values cs] cs $least \
+            cs_spread $spread]]
         set figures [path_corner $values $c_mix $timing $path_choices]
         dict set table $name [dict merge $values [dict create c_mix $c_mix] $figures]
     }
@@ -625,7 +701,9 @@ proc mimga::sizing::write_path_report {path report} {
         i_dc        1e6   "DC current a half (uA)"
         ron         1     "switch Ron (ohm)"
         r_rst       1     "R_rst (ohm)"
-        cs          1e12  "Cs (pF)"
+        cs_model    1e12  "Cs, kit model of the units (pF)"
+        cs          1e12  "Cs, least plate extracted (pF)"
+        cs_spread   100   "plate spread, extracted (%)"
         collapse    1     "collapse level (V)"
         gap_swing   1     "gap swing (V)"
         fs_drive    1e3   "full-scale drive (mV)"

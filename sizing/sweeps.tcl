@@ -137,6 +137,24 @@ print c_unit
     expr {[dict get $figures c_unit] / ($side * $side)}
 }
 
+# Capacitance of one cap_mim_m3_1 unit of capm sides w by l (um), F
+proc mimga::sizing::mim_unit_cap {folder corner w l} {
+    set body [string map [list @W $w @L $l] {
+xc top 0 sky130_fd_pr__cap_mim_m3_1 w=@W l=@L
+vt top 0 0 ac 1
+.control
+ac lin 1 1e6 1e6
+let c_unit = abs(imag(i(vt))) / (2 * pi * 1e6)
+print c_unit
+.endc
+}]
+    set figures [mimga::sizing::spice_run $folder mim_unit $corner $body]
+    if {![dict exists $figures c_unit] || [dict get $figures c_unit] <= 0} {
+        error "sweeps: cap_mim_m3_1 run printed no capacitance"
+    }
+    dict get $figures c_unit
+}
+
 # ---------------------------------------------------------------------------
 # Channel noise
 # ---------------------------------------------------------------------------

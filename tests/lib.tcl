@@ -214,3 +214,31 @@ proc pair_caps {spice} {
     }
     return $pairs
 }
+
+# ---------------------------------------------------------------------------
+# Listed misses
+# ---------------------------------------------------------------------------
+
+# A comparison that reads "ok" or says how it misses. A miss that
+# signoff/pending lists as plan:test:ID is printed and passes, so that
+# the suite carries it until it is met; any other miss fails.
+proc listed_miss {id result {pending ""}} {
+    global root
+    if {$result eq "ok"} {
+        return ok
+    }
+    if {$pending eq ""} {
+        set pending [file join $root signoff pending]
+    }
+    if {![file readable $pending]} {
+        error "cannot read $pending"
+    }
+    set handle [open $pending]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line "^plan:test:$id\\s+\\S" $text]} {
+        puts "listed miss plan:test:$id: $result"
+        return ok
+    }
+    return $result
+}

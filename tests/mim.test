@@ -241,6 +241,37 @@ foreach {caps units shape} {
     } -result $shape
 }
 
+foreach {caps units rows shape} {
+    4 16 4 {4 16}    4 16 8 {8 8}    2 8 2 {2 8}    4 4 0 {4 4}
+} {
+    test mim-rows-$caps-$units-$rows "$caps capacitors of $units units in rows $rows take $shape" -body {
+        mimga::mim_array_grid [mimga::mim_array_check [list caps $caps units $units rows $rows]]
+    } -result $shape
+}
+
+foreach {name overrides message} {
+    rows-shape   {caps 4 units 16 rows 12}  {mim_array: rows 12 does not suit 4 capacitors of 16 units; rows must be a multiple of 4 that leaves an even count of columns}
+    rows-step    {caps 4 units 4 rows 2}    {mim_array: rows 2 does not suit 4 capacitors of 4 units; rows must be a multiple of 4 that leaves an even count of columns}
+    rows-odd-col {caps 2 units 2 rows 4}    {mim_array: rows 4 does not suit 2 capacitors of 2 units; rows must be a multiple of 2 that leaves an even count of columns}
+    rows-above   {rows 33}                  {mim_array: rows 33 is above the maximum 32}
+    rows-garbled {rows four}                {mim_array: rows 'four' is not a whole number}
+} {
+    test mim-$name "rejects $overrides" -body {
+        mimga::mim_array_check $overrides
+    } -returnCodes error -result $message
+}
+
+test mim-order-rows {arrangements in given rows are point-symmetric and counted} -body {
+    set faults {}
+    foreach {caps units rows} {4 16 4 4 16 8 4 8 4 2 8 2 2 16 4} {
+        set params [mimga::mim_array_check [list caps $caps units $units rows $rows dummies 0]]
+        foreach fault [order_faults [mimga::mim_array_order $params] $caps $units 0] {
+            lappend faults "caps $caps units $units rows $rows: $fault"
+        }
+    }
+    return $faults
+} -result {}
+
 test mim-order-all {every allowed arrangement is point-symmetric, ringed and counted} -body {
     set faults {}
     foreach caps {2 4} {

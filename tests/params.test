@@ -172,6 +172,6 @@ test table-second-size {each generator is listed at two sizes} -body {
         }
     }
     list [dict keys $sizes] $single
-} -result {{pfet_pair res_array guard_ring switch_quad mim_array mos_row mim_pair gm_stage mixer} {}}
+} -result {{pfet_pair res_array guard_ring switch_quad mim_array mos_row mim_pair gm_stage mixer sampler} {}}
 
 cleanupTests

@@ -345,7 +345,7 @@ proc path_value {row corner} {
 set timing [mimga::sizing::path_timing]
 set tt [dict get $sized corners tt]
 set c_total [expr {[path_value c_total tt] * 1e-15}]
-set cs [dict get $tt cs]
+set cs [expr {[path_value cs tt] * 1e-12}]
 set t [dict get $timing t]
 
 test hand-c-total {C_out in all is the stage's and the extracted mixer's} -body {

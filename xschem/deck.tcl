@@ -20,15 +20,29 @@ proc write_text {path text} {
 
 if {[catch {
     set name [lindex $argv 0]
-    if {$name eq ""} {
-        error "usage: tclsh xschem/deck.tcl NAME, for xschem/tb_NAME.sch"
+    if {$name eq "" || [llength $argv] % 2 != 1} {
+        error "usage: tclsh xschem/deck.tcl NAME ?-as DECK? ?-options LIST?, for xschem/tb_NAME.sch"
+    }
+
+    # a variant deck of the same testbench, whose stimulus reads the options
+    set deck_name $name
+    set deck_options {}
+    foreach {option value} [lrange $argv 1 end] {
+        switch -- $option {
+            -as      {set deck_name $value}
+            -options {set deck_options $value}
+            default  {error "deck: unknown option '$option'"}
+        }
+    }
+    if {![regexp {^[A-Za-z0-9_]+$} $deck_name]} {
+        error "deck: '$deck_name' is not a deck name"
     }
     set schematic [file join $root xschem tb_$name.sch]
     if {![file readable $schematic]} {
         error "no testbench $schematic"
     }
     # one work folder a testbench, so that make -j can netlist them at once
-    set work [file join $root build xschem deck $name]
+    set work [file join $root build xschem deck $deck_name]
     set out [file join $root build decks]
     file mkdir $work $out
 
@@ -59,7 +73,7 @@ if {[catch {
     set env(HOME) $home
     set raw [file join $work tb_$name.spice]
     file delete $raw
-    exec xschem -n -s -q -x --rcfile $rc --tcl {set undo_type memory} \
+    exec xschem -n -s -q -x --rcfile $rc --tcl [list set undo_type memory]\;[list set mimga_deck_options $deck_options] \
         -o $work -N tb_$name.spice $schematic 2>@ stderr
     if {![file readable $raw]} {
         error "xschem wrote no netlist of $schematic"
@@ -83,8 +97,8 @@ if {[catch {
 
     # xschem's first line names the schematic by its absolute path
     set lines [lrange [split $text \n] 1 end]
-    set deck [file join $out $name.spice]
-    write_text $deck.new "** $name testbench, xschem/tb_$name.sch\n[join $lines \n]"
+    set deck [file join $out $deck_name.spice]
+    write_text $deck.new "** $deck_name testbench, xschem/tb_$name.sch\n[join $lines \n]"
     file rename -force $deck.new $deck
 } message]} {
     puts stderr "deck: $message"

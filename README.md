@@ -21,12 +21,14 @@ specification and ngspice sweeps of the kit, and writes
 takes its sized cells from that file. Once gm_stage is built and
 extracted, `tclsh sizing/path.tcl switches` reads the output admittance of
 the extracted stage, sizes the mixer, phi and reset switches and writes
-`build/sizing/path.tcl`, from which the mixer takes its switches. After the
-mixer is extracted, `tclsh sizing/path.tcl report` writes the budget of the
-sampling window to `build/sizing/path_report.txt` (`make path` runs both).
+`build/sizing/path.tcl`, from which the mixer and the sampler take their
+switches and the sampler its MIM units. After the mixer and the sampler are
+extracted, `tclsh sizing/path.tcl report` writes the budget of the sampling
+window to `build/sizing/path_report.txt`, with Cs read from the extracted
+plates (`make path` runs both).
 `make study` runs the comparison of
 the two output forms (about 30 two-tone transients), which is not part of
-the flow. `make test` first builds and extracts gm_stage and the mixer and
+the flow. `make test` first builds and extracts gm_stage, the mixer and the sampler and
 runs the path sizing, because some tests characterise them. `.ci/run`
 installs what the flow needs,
 runs `make test`, builds with `make build` and runs `signoff run
@@ -69,6 +71,7 @@ a second size. Parameters are given as a Tcl key-value list.
 | mos_row    | type pfet, w 2.0, l 0.5, fingers 4, dummies 1                                        | g d s                  |
 | mim_pair   | w 5.7, l 5.7                                                                         | t1 b1 t2 b2            |
 | mixer      | w 2.0, l 0.15, fingers 4, dummies 1 (sized: build/sizing/path.tcl)                   | VDD VSS vcm in_p in_n lo_p lo_n out_p out_n |
+| sampler    | phi_w 2.0, phi_l 0.15, phi_fingers 4, reset_w 5.0, reset_l 0.15, reset_fingers 46, cap_w 16.0, cap_l 28.88, units 16, rows 4, dummies 0, quad_dummies 1 (sized: build/sizing/path.tcl) | VDD VSS vcm in_p in_n phi_a phi_b rst_a rst_b outa_p outa_n outb_p outb_n |
 
 pfet_pair places the two pfet_01v8 devices as A | B B | A. In split mode
 each quarter sits in its own n-well with a tap ring on its own source, so
@@ -129,6 +132,21 @@ the outputs on metal3 at the right edge, facing the sampler, the phases
 on metal3 at the top and vcm, VDD and VSS at the bottom. The switch size
 is the mixer entry of `build/sizing/path.tcl`.
 
+sampler (`layout/sampler.tcl`) holds the four Cs of branches A and B in one
+MIM array of four capacitors in its common-centroid order, 16 units of
+16.00 × 28.88 µm a plate in four rows, with the bottom plates on VSS. Below
+the array one band holds the phi and reset switches as two pairs of
+switch-quad rows, the phi rows between the reset rows so that each phi
+drain meets its own reset drain, in one deep n-well on VDD with the p-well
+tied to vcm and an outer p-tap ring on VSS around the cell. The clocks
+enter at the top edge on metal2 under the VSS bottom plate and never run
+near a top plate. The inputs are on metal3 at the left edge, facing the
+mixer, the plates leave at the right edge, and vcm, VDD and VSS are at the
+bottom. sampler_small has plates of 18.00 µm units. The sized values are
+the sampler entry of `build/sizing/path.tcl`, whose unit length the path
+sizing sets from the kit's MIM model so that 16 units make the design's
+15 pF at tt.
+
 ## 4 Blocks
 
 gm_stage is placed and routed by `layout/gm_stage.tcl` from the primitives
@@ -187,6 +205,23 @@ of lo_p, lo_n, phi_a, phi_b, rst_a and rst_b:
     source benches/clocks.tcl
     set table [mimga::clocks::table -f_lo 250e6 -skew shrink -periods 3]
     puts [mimga::clocks::pwl $table]
+
+The sampler bench (`xschem/tb_sampler.sch`, stimulus by
+`benches/sampler_deck.tcl`, figures by `benches/sampler_post.tcl`) joins
+the extracted mixer and sampler on that clock table. Ideal square-wave
+currents stand for gm_stage, each half's DC current plus the full-scale
+signal current of `build/sizing/path.tcl`, each source beside a capacitor
+of the stage's part of C_out. The deck picks the row of the corner it runs
+at from the temperature and the kit's MIM corner and marks it, and the
+post script refuses a run whose row is not that of its corner. The sources
+ramp up over 1 ns from .ic levels at vcm, the first two windows are
+discarded, and the signal stops at the end of branch A's second window.
+The bench prints swing_mv (A after that window), hold_droop_lsb (the change
+of A's held level until its reset rises), residue_lsb (A after its next
+window, which has no signal) and ramp_v (the highest plate). A variant deck
+of the same schematic is made with `tclsh xschem/deck.tcl sampler -as
+sampler_lo50 -options "-f_lo 50e6"` and runs through the same entry with
+`-D sampler_deck=sampler_lo50`.
 
 `MIMGA_CELL=pfet_pair MIMGA_PARAMS="fingers 8" magic -dnull -noconsole -rcfile
 $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl` builds a
