@@ -95,26 +95,6 @@ namespace eval mimga::mix {
     variable out_off   0.35
     variable in_w      0.14
     variable ring_gap  0.80
-    variable centre    0.0
-}
-
-# The phase wiring and the output straps are drawn with their images turned
-# by 180 degrees about the quad's centre. The quad's second row is that
-# image of its first with the inputs and the outputs exchanged, so each
-# phase then couples equally to both outputs.
-proc mimga::mix::turn {x y} {
-    variable centre
-    list [expr {-$x}] [expr {2 * $centre - $y}]
-}
-
-proc mimga::mix::pair {layer x1 y1 x2 y2} {
-    mimga::paint $layer $x1 $y1 $x2 $y2
-    mimga::paint $layer {*}[mimga::mix::turn $x1 $y1] {*}[mimga::mix::turn $x2 $y2]
-}
-
-proc mimga::mix::via_pair {via x y} {
-    mimga::$via $x $y
-    mimga::$via {*}[mimga::mix::turn $x $y]
 }
 
 # Middle of the top tracks, where lo_n steps from the inner track to the
@@ -132,16 +112,16 @@ proc mimga::mix::crossing {tracks} {
     set outer_end [expr {$jog + 0.3}]
     set x_inner [expr {-$split - 0.25}]
     set x_outer [expr {$outer_end + 0.25}]
-    mimga::mix::pair m3 $split [expr {$y_in - $t}] $jog [expr {$y_outer + $t}]
-    mimga::mix::pair m3 -$end [expr {$y_outer - $t}] $jog [expr {$y_outer + $t}]
-    mimga::mix::pair m3 $outer_end [expr {$y_outer - $t}] $end [expr {$y_outer + $t}]
-    mimga::mix::via_pair via3 $x_inner $y_in
-    mimga::mix::via_pair via3 $x_outer $y_outer
-    mimga::mix::pair m4 [expr {$x_inner - 0.17}] [expr {$y_in - 0.17}] \
+    mimga::image::pair m3 $split [expr {$y_in - $t}] $jog [expr {$y_outer + $t}]
+    mimga::image::pair m3 -$end [expr {$y_outer - $t}] $jog [expr {$y_outer + $t}]
+    mimga::image::pair m3 $outer_end [expr {$y_outer - $t}] $end [expr {$y_outer + $t}]
+    mimga::image::via_pair via3 $x_inner $y_in
+    mimga::image::via_pair via3 $x_outer $y_outer
+    mimga::image::pair m4 [expr {$x_inner - 0.17}] [expr {$y_in - 0.17}] \
         [expr {$x_inner + 0.17}] [expr {$y_mid + 0.15}]
-    mimga::mix::pair m4 [expr {$x_inner - 0.17}] [expr {$y_mid - 0.15}] \
+    mimga::image::pair m4 [expr {$x_inner - 0.17}] [expr {$y_mid - 0.15}] \
         [expr {$x_outer + 0.17}] [expr {$y_mid + 0.15}]
-    mimga::mix::pair m4 [expr {$x_outer - 0.17}] [expr {$y_mid - 0.15}] \
+    mimga::image::pair m4 [expr {$x_outer - 0.17}] [expr {$y_mid - 0.15}] \
         [expr {$x_outer + 0.17}] [expr {$y_outer + 0.17}]
 }
 
@@ -170,7 +150,7 @@ proc mimga::mixer_draw {params} {
     set length [mimga::quad::length $quad]
     set half [expr {$length / 2.0}]
     set centre [expr {-$row_gap / 2.0}]
-    set mix::centre $centre
+    set image::centre $centre
     set pad_top [expr {$w + $bar_gap + $bar_width + 0.25 + $pad}]
 
     # switch rows of the quad, the second turned about the centre
@@ -188,7 +168,7 @@ proc mimga::mixer_draw {params} {
     # drain buses of each output joined between the rows on met2
     set x_out [dict get $geometry buses a]
     set y_d [dict get $geometry y_d]
-    mimga::mix::pair m2 [expr {$x_out - 0.2}] [expr {2 * $centre - $y_d - 0.16}] \
+    mimga::image::pair m2 [expr {$x_out - 0.2}] [expr {2 * $centre - $y_d - 0.16}] \
         [expr {$x_out + 0.2}] [expr {$y_d + 0.16}]
 
     # phase tracks on met3: each phase takes the inner track on the half
@@ -200,25 +180,25 @@ proc mimga::mixer_draw {params} {
     set s2 [expr {$s1 + $track_p}]
     set end [expr {$s2 + $strap_w / 2.0}]
     set t [expr {$track_w / 2.0}]
-    mimga::mix::pair m3 -$end [expr {$y_in - $t}] -$split [expr {$y_in + $t}]
-    mimga::mix::pair m3 $split [expr {$y_in - $t}] $end [expr {$y_in + $t}]
+    mimga::image::pair m3 -$end [expr {$y_in - $t}] -$split [expr {$y_in + $t}]
+    mimga::image::pair m3 $split [expr {$y_in - $t}] $end [expr {$y_in + $t}]
     mimga::mix::crossing [dict create y_in $y_in y_outer $y_outer end $end t $t]
 
     # stubs from the gate bars to the inner tracks
     set y_bar [expr {$w + $bar_gap + 0.165}]
     foreach group {a b} {
         set x [dict get $geometry bars $group]
-        mimga::mix::pair m2 [expr {$x - 0.16}] [expr {$y_bar - 0.185}] [expr {$x + 0.16}] [expr {$y_in + 0.185}]
-        mimga::mix::via_pair via2 $x $y_in
+        mimga::image::pair m2 [expr {$x - 0.16}] [expr {$y_bar - 0.185}] [expr {$x + 0.16}] [expr {$y_in + 0.185}]
+        mimga::image::via_pair via2 $x $y_in
     }
 
     # met4 straps at both ends join the top and bottom tracks of a phase
     foreach {x y1 y2} [list -$s1 $y_in [expr {2 * $centre - $y_outer}] \
             -$s2 $y_outer [expr {2 * $centre - $y_in}]] {
-        mimga::mix::pair m4 [expr {$x - $strap_w / 2.0}] [expr {$y2 - 0.17}] \
+        mimga::image::pair m4 [expr {$x - $strap_w / 2.0}] [expr {$y2 - 0.17}] \
             [expr {$x + $strap_w / 2.0}] [expr {$y1 + 0.17}]
-        mimga::mix::via_pair via3 $x $y1
-        mimga::mix::via_pair via3 $x $y2
+        mimga::image::via_pair via3 $x $y1
+        mimga::image::via_pair via3 $x $y2
     }
 
     # outer p-tap ring on VSS around everything

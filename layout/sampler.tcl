@@ -158,25 +158,6 @@ namespace eval mimga::samp {
     variable jumper_h   6.00
     variable flare      1.00
     variable fringe     1.35
-    variable centre     0.0
-}
-
-# The band below the array is drawn for the p plates and turned by 180
-# degrees about the quad centre for the n plates, as the quad rows are,
-# so that every p plate's wiring has its n plate's as an image.
-proc mimga::samp::turn {x y} {
-    variable centre
-    list [expr {-$x}] [expr {2 * $centre - $y}]
-}
-
-proc mimga::samp::pair {layer x1 y1 x2 y2} {
-    mimga::paint $layer $x1 $y1 $x2 $y2
-    mimga::paint $layer {*}[mimga::samp::turn $x1 $y1] {*}[mimga::samp::turn $x2 $y2]
-}
-
-proc mimga::samp::via_pair {via x y args} {
-    mimga::$via $x $y {*}$args
-    mimga::$via {*}[mimga::samp::turn $x $y] {*}$args
 }
 
 # Cut area of via3 or via4 with both metals around it
@@ -192,7 +173,7 @@ proc mimga::samp::contact {via x1 y1 x2 y2} {
 
 proc mimga::samp::contact_pair {via x1 y1 x2 y2} {
     mimga::samp::contact $via $x1 $y1 $x2 $y2
-    mimga::samp::contact $via {*}[mimga::samp::turn $x1 $y1] {*}[mimga::samp::turn $x2 $y2]
+    mimga::samp::contact $via {*}[mimga::image::turn $x1 $y1] {*}[mimga::image::turn $x2 $y2]
 }
 
 # Centre x of stripe index of a quad row
@@ -323,7 +304,9 @@ proc mimga::sampler_draw {params} {
     # quad centre below the array
     set band [mimga::samp::band $params]
     dict with band {}
-    set samp::centre $yc
+    # the band is drawn for the p plates and turned about the quad centre
+    # for the n plates, as the quad rows are
+    set image::centre $yc
     set pad_p [mimga::samp::pad_top $pq]
     set pad_r [mimga::samp::pad_top $rq]
     set half_p [expr {[mimga::quad::length $pq] / 2.0}]
@@ -367,11 +350,11 @@ proc mimga::sampler_draw {params} {
         set x [expr {$ox2 + $index * $track_p}]
         dict set rise $phase $y
         dict set joiner $phase $x
-        mimga::samp::pair m3 [expr {-$x - $half_t}] [expr {$y - $half_t}] [expr {$x + $half_t}] [expr {$y + $half_t}]
-        mimga::samp::pair m2 [expr {-$x - $joiner_w / 2.0}] [expr {2 * $yc - $y - $half_t}] \
+        mimga::image::pair m3 [expr {-$x - $half_t}] [expr {$y - $half_t}] [expr {$x + $half_t}] [expr {$y + $half_t}]
+        mimga::image::pair m2 [expr {-$x - $joiner_w / 2.0}] [expr {2 * $yc - $y - $half_t}] \
             [expr {-$x + $joiner_w / 2.0}] [expr {$y + $half_t}]
-        mimga::samp::via_pair via2 -$x $y
-        mimga::samp::via_pair via2 -$x [expr {2 * $yc - $y}]
+        mimga::image::via_pair via2 -$x $y
+        mimga::image::via_pair via2 -$x [expr {2 * $yc - $y}]
     }
     set outer_joiner [expr {[dict get $joiner phi_b] + $joiner_w / 2.0}]
 
@@ -380,9 +363,9 @@ proc mimga::sampler_draw {params} {
     foreach group {a b} phase {rst_a rst_b} {
         set x [dict get $reset bars $group]
         set y [dict get $rise $phase]
-        mimga::samp::pair m2 [expr {$x - $stub_w / 2.0}] [expr {$y_bar - 0.185}] \
+        mimga::image::pair m2 [expr {$x - $stub_w / 2.0}] [expr {$y_bar - 0.185}] \
             [expr {$x + $stub_w / 2.0}] [expr {$y + 0.185}]
-        mimga::samp::via_pair via2 $x $y
+        mimga::image::via_pair via2 $x $y
     }
 
     # phi gate feeds from the left joiners: phi_a to row 1's a bar, phi_b
@@ -393,10 +376,10 @@ proc mimga::sampler_draw {params} {
         set y [expr {$yc + $sign * ($y_feed - $yc)}]
         set x_bar [expr {$sign * [dict get $phi bars $group]}]
         set x_join [expr {-[dict get $joiner $phase]}]
-        mimga::samp::pair m3 [expr {$x_join - 0.17}] [expr {$y - $half_t}] [expr {$x_turn + 0.17}] [expr {$y + $half_t}]
-        mimga::samp::via_pair via2 $x_join $y
-        mimga::samp::via_pair via2 $x_turn $y
-        mimga::samp::pair m2 [expr {$x_turn - 0.185}] [expr {$y - 0.16}] [expr {$x_bar + 0.16}] [expr {$y + 0.16}]
+        mimga::image::pair m3 [expr {$x_join - 0.17}] [expr {$y - $half_t}] [expr {$x_turn + 0.17}] [expr {$y + $half_t}]
+        mimga::image::via_pair via2 $x_join $y
+        mimga::image::via_pair via2 $x_turn $y
+        mimga::image::pair m2 [expr {$x_turn - 0.185}] [expr {$y - 0.16}] [expr {$x_bar + 0.16}] [expr {$y + 0.16}]
     }
 
     # phi drains up to the reset drain bands of the same plate
@@ -404,8 +387,8 @@ proc mimga::sampler_draw {params} {
     set y_band [expr {$yc + $inner + [lindex [dict get $spans a] 1] + 0.1}]
     foreach group {a b} index [list [lindex [mimga::samp::stripes $pq a] end] [lindex [mimga::samp::stripes $pq b] 0]] {
         set x [mimga::samp::stripe_x $pq $index]
-        mimga::samp::via_pair via2 $x $y_drain
-        mimga::samp::pair m3 [expr {$x - 0.17}] $y_drain [expr {$x + 0.17}] $y_band
+        mimga::image::via_pair via2 $x $y_drain
+        mimga::image::pair m3 [expr {$x - 0.17}] $y_drain [expr {$x + 0.17}] $y_band
     }
 
     # inputs from the left edge to the phi source buses
@@ -428,10 +411,10 @@ proc mimga::sampler_draw {params} {
     set yl1 [expr {$yc + $inner + $ay1 - $flare}]
     set yl2 [expr {$yc + $inner + $ay2 + $flare}]
     set x_free [expr {$half_r + 0.4}]
-    mimga::samp::pair m3 -$x_free [expr {$yc + $inner + $ay1}] $ax1 [expr {$yc + $inner + $ay2}]
-    mimga::samp::pair m3 $bx2 [expr {$yc + $inner + $by1}] $x_free [expr {$yc + $inner + $by2}]
+    mimga::image::pair m3 -$x_free [expr {$yc + $inner + $ay1}] $ax1 [expr {$yc + $inner + $ay2}]
+    mimga::image::pair m3 $bx2 [expr {$yc + $inner + $by1}] $x_free [expr {$yc + $inner + $by2}]
     foreach {x1 x2} [list $xl1 -$x_free $x_free [expr {-$xl1}]] {
-        mimga::samp::pair m3 $x1 $yl1 $x2 $yl2
+        mimga::image::pair m3 $x1 $yl1 $x2 $yl2
     }
     foreach {x1 x2} [list $xl1 $xl2 [expr {-$xl2}] [expr {-$xl1}]] {
         mimga::samp::contact_pair 3 [expr {$x1 + 0.06}] [expr {$yl1 + 0.06}] [expr {$x2 - 0.06}] [expr {$yl2 - 0.06}]
@@ -461,14 +444,14 @@ proc mimga::sampler_draw {params} {
     set top [expr {$yc + $reach}]
     set bottom [expr {$yc - $reach}]
     set a_x [expr {-[dict get $trunks c2] - 0.8}]
-    mimga::samp::pair m5 $a_x $bottom $xr2 [expr {$yc - $split}]
-    mimga::samp::pair m5 $xr1 [expr {$yc - $split}] $xr2 $yl2
-    mimga::samp::pair m5 $xr1 $yl1 $xl2 $yl2
+    mimga::image::pair m5 $a_x $bottom $xr2 [expr {$yc - $split}]
+    mimga::image::pair m5 $xr1 [expr {$yc - $split}] $xr2 $yl2
+    mimga::image::pair m5 $xr1 $yl1 $xl2 $yl2
     set b_x [expr {[dict get $trunks c1] + $descent_w - 0.8 + $strap_gap}]
-    mimga::samp::pair m5 $b_x [expr {$yc + $split}] $x_side $top
+    mimga::image::pair m5 $b_x [expr {$yc + $split}] $x_side $top
     mimga::paint m5 [expr {-$b_x}] $bottom [expr {$edge_x - 0.8}] [expr {$yc - $split}]
-    mimga::samp::pair m5 $x_side [expr {$yl2 + $strap_gap}] $x_quad $top
-    mimga::samp::pair m5 $x_quad $yl1 [expr {-$xl1}] $top
+    mimga::image::pair m5 $x_side [expr {$yl2 + $strap_gap}] $x_quad $top
+    mimga::image::pair m5 $x_quad $yl1 [expr {-$xl1}] $top
 
     # trunks down to the straps, widened below the array. B of the p
     # side crosses A there: the c3 trunk reaches its strap on a met4
@@ -519,7 +502,7 @@ proc mimga::sampler_draw {params} {
     set x_patch [expr {$xr1 - 2 * $strap_gap}]
     set over [expr {($vx - $x_quad) * (min($top, $vy2) - $yl1)}]
     set patch_l [expr {$fringe * $over / ($reach - $split)}]
-    mimga::samp::pair m4 [expr {$x_patch - $patch_l}] $bottom $x_patch [expr {$yc - $split}]
+    mimga::image::pair m4 [expr {$x_patch - $patch_l}] $bottom $x_patch [expr {$yc - $split}]
     set x_tie [expr {$x_patch - $patch_l + 1.0}]
     set y_low [expr {$ey1 + 0.205}]
     mimga::paint m4 [expr {$x_tie - 1.0}] [expr {$y_low - 0.2}] [expr {$x_tie + 1.0}] $bottom

@@ -318,3 +318,29 @@ proc mimga::switch_quad_schematic {params} {
     dict create W [mimga::snap [expr {[dict get $params w] * $fingers}]] \
         L [dict get $params l] nf $fingers
 }
+
+# ---------------------------------------------------------------------------
+# Images about a quad centre
+# ---------------------------------------------------------------------------
+
+# Wiring of a quad's first half drawn with its image turned by 180 degrees
+# about (0, centre), as the second row is, so that each phase couples
+# equally to both sides
+namespace eval mimga::image {
+    variable centre 0.0
+}
+
+proc mimga::image::turn {x y} {
+    variable centre
+    list [expr {-$x}] [expr {2 * $centre - $y}]
+}
+
+proc mimga::image::pair {layer x1 y1 x2 y2} {
+    mimga::paint $layer $x1 $y1 $x2 $y2
+    mimga::paint $layer {*}[mimga::image::turn $x1 $y1] {*}[mimga::image::turn $x2 $y2]
+}
+
+proc mimga::image::via_pair {via x y args} {
+    mimga::$via $x $y {*}$args
+    mimga::$via {*}[mimga::image::turn $x $y] {*}$args
+}

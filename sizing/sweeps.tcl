@@ -121,20 +121,7 @@ print r_short r_long
 
 # Capacitance per um2 of a square unit, from its admittance at 1 MHz
 proc mimga::sizing::mim_sweep {folder corner side} {
-    set body [string map [list @SIDE $side] {
-xc top 0 sky130_fd_pr__cap_mim_m3_1 w=@SIDE l=@SIDE
-vt top 0 0 ac 1
-.control
-ac lin 1 1e6 1e6
-let c_unit = abs(imag(i(vt))) / (2 * pi * 1e6)
-print c_unit
-.endc
-}]
-    set figures [mimga::sizing::spice_run $folder mim $corner $body]
-    if {![dict exists $figures c_unit] || [dict get $figures c_unit] <= 0} {
-        error "sweeps: cap_mim_m3_1 run printed no capacitance"
-    }
-    expr {[dict get $figures c_unit] / ($side * $side)}
+    expr {[mimga::sizing::mim_unit_cap $folder $corner $side $side] / ($side * $side)}
 }
 
 # Capacitance of one cap_mim_m3_1 unit of capm sides w by l (um), F
