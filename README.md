@@ -220,8 +220,8 @@ The bench prints swing_mv (A after that window), hold_droop_lsb (the change
 of A's held level until its reset rises), residue_lsb (A after its next
 window, which has no signal) and ramp_v (the highest plate). A variant deck
 of the same schematic is made with `tclsh xschem/deck.tcl sampler -as
-sampler_lo50 -options "-f_lo 50e6"` and runs through the same entry with
-`-D sampler_deck=sampler_lo50`.
+sampler_lo50 -options "-f_lo 50e6"`, and the [vars] entry sampler_deck of
+`signoff/mimga.toml` names the deck that the bench runs.
 
 `MIMGA_CELL=pfet_pair MIMGA_PARAMS="fingers 8" magic -dnull -noconsole -rcfile
 $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl` builds a
