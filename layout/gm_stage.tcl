@@ -173,30 +173,9 @@ proc mimga::gm_stage_devices {params} {
     return $devices
 }
 
-# Schematic values by device: NAME.W, NAME.L and NAME.nf of a transistor,
-# NAME.W and NAME.L of a capacitor, NAME.L and NAME.model of a resistor
-# chain
+# Schematic values by device
 proc mimga::gm_stage_schematic {params} {
-    set values {}
-    foreach device [mimga::gm_stage_devices $params] {
-        lassign $device name kind sizes
-        if {$kind in {pfet nfet}} {
-            lassign $sizes w l nf
-            dict set values $name.W [mimga::snap $w]
-            dict set values $name.L $l
-            dict set values $name.nf $nf
-        } elseif {$kind eq "cap_mim_m3_1"} {
-            lassign $sizes w l
-            dict set values $name.W $w
-            dict set values $name.L $l
-        } else {
-            lassign $sizes l units
-            dict set values $name.L $l
-            dict set values $name.model $kind
-            dict set values $name.units $units
-        }
-    }
-    return $values
+    mimga::device_values [mimga::gm_stage_devices $params]
 }
 
 # Instance names and bus labels of the resistor chains, written into the

@@ -68,17 +68,9 @@ proc mimga::mixer_devices {params} {
         [list xm4 nfet $values {out_p lo_n in_n vcm}]
 }
 
-# Schematic values by device: NAME.W, NAME.L and NAME.nf
+# Schematic values by device
 proc mimga::mixer_schematic {params} {
-    set values {}
-    foreach device [mimga::mixer_devices $params] {
-        lassign $device name kind sizes
-        lassign $sizes w l nf
-        dict set values $name.W [mimga::snap $w]
-        dict set values $name.L $l
-        dict set values $name.nf $nf
-    }
-    return $values
+    mimga::device_values [mimga::mixer_devices $params]
 }
 
 # ---------------------------------------------------------------------------

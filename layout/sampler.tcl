@@ -120,25 +120,9 @@ proc mimga::sampler_devices {params} {
     return $devices
 }
 
-# Schematic values by device: NAME.W, NAME.L and NAME.nf of a switch,
-# NAME.W, NAME.L and NAME.MF of a plate
+# Schematic values by device
 proc mimga::sampler_schematic {params} {
-    set values {}
-    foreach device [mimga::sampler_devices $params] {
-        lassign $device name kind sizes
-        if {$kind eq "nfet"} {
-            lassign $sizes w l nf
-            dict set values $name.W [mimga::snap $w]
-            dict set values $name.L $l
-            dict set values $name.nf $nf
-        } else {
-            lassign $sizes w l units
-            dict set values $name.W $w
-            dict set values $name.L $l
-            dict set values $name.MF $units
-        }
-    }
-    return $values
+    mimga::device_values [mimga::sampler_devices $params]
 }
 
 # ---------------------------------------------------------------------------

@@ -89,6 +89,36 @@ proc mimga::snap {value} {
     format %.3f [expr {round($value / $grid) * $grid}]
 }
 
+# Schematic values of a device list, {name kind sizes ...} each, by device:
+# NAME.W, NAME.L and NAME.nf of a fet, NAME.W, NAME.L and NAME.MF (when
+# units are given) of a MIM capacitor, NAME.L, NAME.model and NAME.units
+# of a resistor chain
+proc mimga::device_values {devices} {
+    set values {}
+    foreach device $devices {
+        lassign $device name kind sizes
+        if {$kind in {pfet nfet}} {
+            lassign $sizes w l nf
+            dict set values $name.W [mimga::snap $w]
+            dict set values $name.L $l
+            dict set values $name.nf $nf
+        } elseif {$kind eq "cap_mim_m3_1"} {
+            lassign $sizes w l units
+            dict set values $name.W $w
+            dict set values $name.L $l
+            if {[llength $sizes] > 2} {
+                dict set values $name.MF $units
+            }
+        } else {
+            lassign $sizes l units
+            dict set values $name.L $l
+            dict set values $name.model $kind
+            dict set values $name.units $units
+        }
+    }
+    return $values
+}
+
 proc mimga::set_box {x1 y1 x2 y2} {
     variable origin
     lassign $origin dx dy
