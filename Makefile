@@ -20,7 +20,7 @@ export PDK PDK_ROOT
 
 BENCHES := $(patsubst xschem/tb_%.sch,%,$(wildcard xschem/tb_*.sch))
 
-.PHONY: all sizing path study iip3-step iip3-fine layouts netlists decks build signoff test clean
+.PHONY: all sizing path study iip3-step iip3-fine droop-step droop-lo layouts netlists decks build signoff test clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -56,6 +56,11 @@ build/gds/sampler.gds build/netlist/sampler.spice: $(PATH_SIZING)
 build/extracted/sampler.spice: build/gds/sampler.gds build/netlist/sampler.spice signoff/mimga.toml
 	signoff extract signoff/mimga.toml sampler
 
+build/gds/fe_path.gds build/netlist/fe_path.spice: $(PATH_SIZING)
+
+build/extracted/fe_path.spice: build/gds/fe_path.gds build/netlist/fe_path.spice signoff/mimga.toml
+	signoff extract signoff/mimga.toml fe_path
+
 $(PATH_REPORT): $(PATH_SIZING) build/extracted/mixer.spice build/extracted/sampler.spice
 	tclsh sizing/path.tcl report >build/log/path_report.log 2>&1 || { cat build/log/path_report.log; exit 1; }
 	@tail -1 build/log/path_report.log
@@ -85,7 +90,7 @@ build/netlist/%.spice: $(SOURCES) $(wildcard xschem/*.sch) xschem/xschemrc xsche
 	tclsh xschem/netlist.tcl $*
 
 # Testbenches netlisted to plain ngspice decks
-decks: $(BENCHES:%=build/decks/%.spice) build/decks/sampler_lo50.spice
+decks: $(BENCHES:%=build/decks/%.spice) build/decks/sampler_lo50.spice $(DROOP_DECKS)
 
 build/decks/%.spice: xschem/tb_%.sch $(SOURCES) $(wildcard xschem/*.sym) xschem/xschemrc xschem/deck.tcl
 	tclsh xschem/deck.tcl $*
@@ -98,6 +103,35 @@ $(SAMPLER_DECKS): benches/sampler_deck.tcl benches/clocks.tcl sizing/path.tcl $(
 
 build/decks/sampler_lo50.spice: xschem/tb_sampler.sch $(SOURCES) $(wildcard xschem/*.sym) xschem/xschemrc xschem/deck.tcl
 	tclsh xschem/deck.tcl sampler -as sampler_lo50 -options "-f_lo 50e6"
+
+# The droop deck takes its step from the committed step study and
+# discards one period; its variants for the bench tests (250 MHz LO, no
+# dump) discard none, to halve their time
+DROOP_DECKS := build/decks/droop.spice build/decks/droop_lo250.spice build/decks/droop_td0.spice
+
+$(DROOP_DECKS): benches/droop_deck.tcl benches/sampler_deck.tcl benches/clocks.tcl sizing/path.tcl \
+	sizing/droop_step.tcl sizing/droop_step.txt $(PATH_SIZING)
+
+build/decks/droop_lo250.spice: xschem/tb_droop.sch $(SOURCES) $(wildcard xschem/*.sym) xschem/xschemrc xschem/deck.tcl
+	tclsh xschem/deck.tcl droop -as droop_lo250 -options "-f_lo 250e6 -discard 0"
+
+build/decks/droop_td0.spice: xschem/tb_droop.sch $(SOURCES) $(wildcard xschem/*.sym) xschem/xschemrc xschem/deck.tcl
+	tclsh xschem/deck.tcl droop -as droop_td0 -options "-t_d 0 -read handover -discard 0"
+
+# The droop bench's step study and its LO range, run outside CI for the
+# study table and the sizing study
+DROOP_STEPS := $(shell tclsh sizing/droop_step.tcl settings)
+
+droop-step: $(DROOP_STEPS:%=build/study/droop_step/s%/spec/droop/tt_skew_0.0/post.log)
+	tclsh sizing/droop_step.tcl table | tee build/study/droop_step/table.txt
+
+build/study/droop_step/s%/spec/droop/tt_skew_0.0/post.log: xschem/tb_droop.sch benches/droop_deck.tcl benches/droop_post.tcl \
+		build/extracted/fe_path.spice $(PATH_REPORT)
+	tclsh sizing/droop_step.tcl run $*
+
+droop-lo: build/decks/droop.spice build/extracted/fe_path.spice $(PATH_REPORT)
+	tclsh sizing/droop_lo.tcl run
+	tclsh sizing/droop_lo.tcl table | tee build/study/droop_lo/table.txt
 
 # ---------------------------------------------------------------------------
 # Sign-off and tests
@@ -127,8 +161,13 @@ build/study/iip3_step/%/spec/values.csv: build/decks/iip3.spice $(EXTRACTED) siz
 iip3-fine: build/decks/iip3.spice $(EXTRACTED)
 	tclsh sizing/iip3_step.tcl fine
 
-test: $(SIZING) $(EXTRACTED) $(PATH_REPORT) $(SAMPLER_DECKS)
+test: $(SIZING) $(EXTRACTED) $(PATH_REPORT) $(SAMPLER_DECKS) $(DROOP_DECKS) build/extracted/fe_path.spice
 	tclsh tests/all.tcl
+
+# Picture of the path block for the documents
+.PHONY: fe-path-png
+fe-path-png: build/gds/fe_path.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py build/gds/fe_path.gds doc/fe_path.png
 
 clean:
 	rm -rf build

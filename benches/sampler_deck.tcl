@@ -91,9 +91,9 @@ proc mimga::sampler_bench::condition {row} {
 # parameter built on it is then undefined, so every line carries the
 # whole test. The '?' follows its test without a space, because
 # xschem/deck.tcl takes a lone '?' for a value that did not evaluate.
-proc mimga::sampler_bench::selection {rows nominal} {
+proc mimga::sampler_bench::selection {rows nominal {keys {i_dc i_fs c_gm}}} {
     set lines [list [format ".param cap_ratio = {sw_cap_mim_ca / %.6g}" $nominal]]
-    foreach key {corner_index i_dc i_fs c_gm} {
+    foreach key [list corner_index {*}$keys] {
         set expression [expr {$key eq "corner_index" ? -1 : 0}]
         for {set index [expr {[llength $rows] - 1}]} {$index >= 0} {incr index -1} {
             set row [lindex $rows $index]

@@ -138,8 +138,11 @@ until then.
      - Serious
      - Non-overlapping LO with a gap of about 50 ps and break-before-make
        hand-over at the sampler. See also C1 below.
-     - Not yet. Droop bench with ±50 ps skew at ss_cold and ff_hot
-       (step 6).
+     - The droop bench on the extracted fe_path in the ``signoff run`` of
+       ``.ci/run`` with every edge skewed by ±50 ps at ss_cold and ff_hot
+       (rows droop_skew, carry_skew, gap_v_skew). No overlap drains the
+       plates, and droop_pct moves by at most 0.33 points with the skew
+       (Gm Stage Sizing Study, section 7.8).
    * - R10
      - The mixer input capacitance, recharged every LO edge, leaks like
        1/(4·f_LO·C_out), 5 kohm at 500 MHz, far below Ro.
@@ -149,8 +152,12 @@ until then.
      - The droop table of the path sizing at 50 to 500 MHz with the
        C_out measured on the extracted gm_stage and mixer (Gm Stage Sizing
        Study, section 7.4), checked by hand at tt in ``tests/path.test``,
-       and ``tests/equations.test`` (leak). The droop bench (step 6) and
-       the SNDR check (step 9) are to come.
+       and ``tests/equations.test`` (leak). The droop bench on the
+       extracted fe_path in the ``signoff run`` of ``.ci/run`` reads the
+       leak as a decay within 0.2 points of that table at 500 MHz, and
+       ``make droop-lo`` at 50 to 500 MHz agrees within 0.17 points (Gm
+       Stage Sizing Study, section 7.8). The SNDR check (step 9) is to
+       come.
    * - R11
      - Gm rises towards 5 GHz, so a measure of the fall to 0.707 finds no
        point and voids the other figures.
@@ -197,8 +204,9 @@ until then.
        delivered current through a closed switch falls by 2 %, and
        ``tests/equations.test`` (cm-ramp). The switch quad's isolated
        p-well is its own port (``tests/quad.test``, quad-switches), so the
-       mixer can tie it to vcm. iout_end_ratio of the droop bench comes with
-       step 6.
+       mixer can tie it to vcm. The row iout_end_ratio of the droop bench
+       on the extracted fe_path in the ``signoff run`` of ``.ci/run`` (met,
+       0.9955 at ff_cold at the least).
    * - R15
      - At 1.62 V and -40 °C the pfet gate sits near 0.105 V, below the
        0.2 V rule.
@@ -222,15 +230,19 @@ until then.
        interleaving image near -46 dBc.
      - Minor
      - Both branches integrate for Ti - tg with a gap at each hand-over.
-     - Not yet. Droop bench printing both branches' held values (step 6).
+     - The clock table gives both branches windows of equal length
+       (``tests/clocks.test``). The droop bench preloads A and reads B
+       with no input, so it compares no two branches' held values for the
+       same input; that comparison is still to come.
 
 2 Cases of the second review
 ============================
 
 A second reading of the plan and the specification gave the four cases
-below. Cases C1 and C4 concern blocks that are not built yet and could
-not be simulated, and C2 is covered by the sampler bench. C3 was run on the sized stage of step 2. Each is kept as
-a row of the pending list until its block and bench land.
+below. C1 is covered by the droop bench of the path block and C2 by the
+sampler bench. C3 was run on the sized stage of step 2, and C4 concerns the
+LEF of step 8, which is not built yet. Each case stays a row of the pending
+list until its rows pass.
 
 .. list-table::
    :header-rows: 1
@@ -249,9 +261,12 @@ a row of the pending list until its block and bench land.
      - The gap at the ports must stay positive after the worst skew on
        both edges, the output rise is budgeted for the longest gap, and
        droop_pct gets a project limit at both skew extremes.
-     - The clock table of issue 21 (finding P1 below). The droop bench's
-       skew cases and the droop row are not built yet (step 6),
-       ``plan:review:clock_gap_skew``.
+     - The clock table of issue 21 (finding P1 below) and the droop bench
+       on the extracted fe_path at both skew extremes at ss_cold and
+       ff_hot in the ``signoff run`` of ``.ci/run``. The gap keeps 55 mV
+       under the collapse level at ff_hot in the widen case, and droop_pct
+       has its row, which misses with the carry there
+       (``plan:review:clock_gap_skew``).
    * - C2
      - A 2 ns reset through 100 ohm into 10 pF leaves about 13.5 % of the
        previous sample on the branch, where a 10-bit converter allows about
@@ -449,8 +464,11 @@ the next step.
        grid step past each). The sizing report holds the highest held
        level plus the swing of the widest gap under the level of 2 %
        current loss at ff_hot (0.709 against 0.805 V), and that rule set
-       the mixer switch at four fingers. The droop bench's skew cases
-       follow with the path block.
+       the mixer switch at four fingers. The rows gap_v and gap_v_skew of
+       the droop bench on the extracted fe_path in the ``signoff run`` of
+       ``.ci/run`` hold the highest gm_stage output under the collapse
+       level at every corner and skew case (met, 55 mV of margin at ff_hot
+       in the widen case).
    * - P2
      - The leak of the recharged mixer node exceeds the droop that Ro
        alone allows, so droop_pct is held at the droop that costs 1 dB
@@ -458,7 +476,12 @@ the next step.
      - The sizing report states the limit once, 16.00 %, and its droop at
        500 MHz misses it (23.86 % at tt, 25.74 % at ff_hot);
        ``tests/path.test`` checks the limit against a hand evaluation of
-       the SNDR procedure. The droop row of the path block follows.
+       the SNDR procedure. The droop row of the droop bench on the
+       extracted fe_path in the ``signoff run`` of ``.ci/run`` holds the
+       same limit and misses at every corner (21.39 to 24.00 %), listed
+       with three attempts in ``signoff/pending``; ``tests/droop_path.test``
+       holds the bench within 20 % of the sizing's leak figure at 500 and
+       250 MHz.
    * - P3
      - Sine or DC stimuli read 2/π low or zero after the mixer.
      - The sampler bench drives square-wave currents synchronous with
@@ -467,23 +490,33 @@ the next step.
        at the sampler's commit, listed in ``signoff/pending``), because
        the figure leaves out the switches' drop that each hand-over moves
        between the plates (Gm Stage Sizing Study, section 7.7). The
-       reversed current reverses the swing. The droop bench's decay fit
-       follows with the path block.
+       reversed current reverses the swing. The droop bench reads the leak
+       as the decay of a preloaded charge, and its fit is tested on known
+       decays in ``tests/droop_bench.test``.
    * - P4
      - C_out carries the finished branch's level onto the fresh plates.
      - The sizing report gives the carry with t_d = 0 (3.9 to 8.1 LSB)
        and after the dump (0.002 to 0.107 LSB, held at 0.25 LSB), both
-       checked by hand at tt in ``tests/path.test``. The carry_lsb row of
-       the droop bench follows.
+       checked by hand at tt in ``tests/path.test``. The carry rows of the
+       droop bench on the extracted fe_path in the ``signoff run`` of
+       ``.ci/run``: carry is met at every corner (0.041 to 0.411 LSB), and
+       carry_skew misses in the widen case (0.560 and 1.081 LSB at ss_cold
+       and ff_hot, listed in ``signoff/pending``), where the dump is
+       0.3 ns.
    * - P5
      - The CI budget had no room for the path.
-     - The core-minutes of each clean-clone run in the closing notes.
+     - The core-minutes of each clean-clone run in the closing notes. The
+       droop bench runs 9 transients of 81.6 ns at a 10 ps step, the two
+       skew extremes at two corners only (``sizing/droop_step.txt``).
    * - P6
      - Transient benches had no valid starting point.
      - The sampler bench starts every node of the path at vcm from .ic,
        ramps its sources over 1 ns and discards its first two windows
        (``signoff run`` of the sampler's commit, every corner). The
-       droop bench follows.
+       droop bench starts every node of the sampler path at vcm from .ic
+       in A's first reset and discards its first period; without it B's
+       held level reads four times higher (Gm Stage Sizing Study, section
+       7.8).
    * - P7
      - A half swings its current by at most its DC current, so full
        scale is out of reach at ss_cold.
@@ -499,13 +532,18 @@ the next step.
        ``tests/admittance.test`` compares it at tt with a sum of its parts
        (13 % apart, within 20 %). The split of the plan's Section 1.2 does
        not hold: the gate-drain capacitance is about 9 % of C_out, and the
-       drain junction reaches the output only through 1/(1 + gm·Rs).
+       drain junction reaches the output only through 1/(1 + gm·Rs). An
+       AC run of the extracted fe_path reads 204.7 fF at tt and 0.3 V
+       (``tests/droop_path.test``).
    * - Q1
      - The carry hand figure left out the leak, the mixer output nodes
        and the LO phase.
      - The clock table places the first LO hand-over 0.75 ns after each
-       phi fall and refuses an LO edge inside a hand-over. The carry
-       comparison of the droop bench follows.
+       phi fall and refuses an LO edge inside a hand-over. The carry with
+       t_d = 0 just after the hand-over, against (C_out + C_mo)·v_A/Cs with
+       both read from the extracted fe_path, is a listed miss of
+       ``tests/droop_path.test`` (0.926 against 3.084 mV), because the last
+       LO hand-over before each phi fall ends 125 ps before it.
    * - Q2
      - The square-wave drive lost the charge of the LO gaps.
      - The sampler bench flips its square wave at every LO hand-over, at
@@ -531,7 +569,10 @@ the next step.
      - Ro is read from the differential admittance and compared at tt
        with a DC step of the outputs in opposite senses,
        2·Δv/Δ(iop − ion), 175.9 against 172.6 kΩ
-       (``tests/admittance.test``).
+       (``tests/admittance.test``). rocs_ns of the droop bench takes Ro the
+       same way at the top of B's ramp on the extracted fe_path, in the
+       ``signoff run`` of ``.ci/run`` (2138 to 4022 ns), with the read tested
+       on a known 150 kΩ in ``tests/droop_bench.test``.
    * - Q5
      - The clock rules refused the skew cases and accepted too short a
        reset.

@@ -7,6 +7,7 @@ source [file join $mimga_root mimga mimga.tcl]
 source [file join $mimga_root layout gm_stage.tcl]
 source [file join $mimga_root layout mixer.tcl]
 source [file join $mimga_root layout sampler.tcl]
+source [file join $mimga_root layout fe_path.tcl]
 
 # Cells at their sized values name the entry of build/sizing/params.tcl
 # that sizing/sizing.tcl wrote (sized), or of build/sizing/path.tcl that
@@ -41,6 +42,7 @@ namespace eval mimga {
         mixer_wide        {generator mixer       schematic mixer            params {w 4.0 fingers 4}}
         sampler           {generator sampler     schematic sampler          path sampler params {}}
         sampler_small     {generator sampler     schematic sampler          params {cap_l 18.0}}
+        fe_path           {generator fe_path     schematic fe_path          params {}}
     }
     variable sized_file [file join $mimga_root build sizing params.tcl]
     variable path_file  [file join $mimga_root build sizing path.tcl]

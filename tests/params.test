@@ -160,7 +160,8 @@ test table-unknown {an unlisted cell} -body {
     mimga::cell_params no_such_cell
 } -returnCodes error -result {no cell 'no_such_cell' in the cell table}
 
-test table-second-size {each generator is listed at two sizes} -body {
+# fe_path places the listed cells themselves, so it has one size only
+test table-second-size {each generator but the path block is listed at two sizes} -body {
     set sizes {}
     dict for {cell entry} $mimga::cells {
         dict lappend sizes [dict get $entry generator] [mimga::cell_values $cell]
@@ -172,6 +173,6 @@ test table-second-size {each generator is listed at two sizes} -body {
         }
     }
     list [dict keys $sizes] $single
-} -result {{pfet_pair res_array guard_ring switch_quad mim_array mos_row mim_pair gm_stage mixer sampler} {}}
+} -result {{pfet_pair res_array guard_ring switch_quad mim_array mos_row mim_pair gm_stage mixer sampler fe_path} fe_path}
 
 cleanupTests

@@ -28,8 +28,8 @@ window to `build/sizing/path_report.txt`, with Cs read from the extracted
 plates (`make path` runs both).
 `make study` runs the comparison of
 the two output forms (about 30 two-tone transients), which is not part of
-the flow. `make test` first builds and extracts gm_stage, the mixer and the sampler and
-runs the path sizing, because some tests characterise them. `.ci/run`
+the flow. `make test` first builds and extracts gm_stage, the mixer, the sampler
+and fe_path and runs the path sizing, because some tests characterise them. `.ci/run`
 installs what the flow needs,
 runs `make test`, builds with `make build` and runs `signoff run
 signoff/mimga.toml` once, then prints `signoff/pending` and its own
@@ -72,6 +72,7 @@ a second size. Parameters are given as a Tcl key-value list.
 | mim_pair   | w 5.7, l 5.7                                                                         | t1 b1 t2 b2            |
 | mixer      | w 2.0, l 0.15, fingers 4, dummies 1 (sized: build/sizing/path.tcl)                   | VDD VSS vcm in_p in_n lo_p lo_n out_p out_n |
 | sampler    | phi_w 2.0, phi_l 0.15, phi_fingers 4, reset_w 5.0, reset_l 0.15, reset_fingers 46, cap_w 16.0, cap_l 28.88, units 16, rows 4, dummies 0, quad_dummies 1 (sized: build/sizing/path.tcl) | VDD VSS vcm in_p in_n phi_a phi_b rst_a rst_b outa_p outa_n outb_p outb_n |
+| fe_path    | the listed gm_stage, mixer and sampler, no parameters of its own                      | VDD VSS inp inn lo_p lo_n phi_a phi_b rst_a rst_b vcm outa_p outa_n outb_p outb_n |
 
 pfet_pair places the two pfet_01v8 devices as A | B B | A. In split mode
 each quarter sits in its own n-well with a tap ring on its own source, so
@@ -149,6 +150,32 @@ sizing sets from the kit's MIM model so that 16 units make the design's
 
 ## 4 Blocks
 
+fe_path (`layout/fe_path.tcl`, `xschem/fe_path.sch`) places one each of
+the listed gm_stage, mixer and sampler side by side in the signal's order
+and holds nothing of its own but wiring and a p-tap ring on VSS around the
+block. gm_stage sits at the left with its ports up, the mixer above its
+outputs turned so that its inputs face them, and the sampler at the right,
+mirrored top to bottom so that its inputs come out near the mixer. The
+routes from outp and outn to the mixer (nets gm_p and gm_n) are mirror
+images of each other, 32.8 µm of 0.3 µm metal4 each, because they add to
+C_out, which the LO recharges at every edge. The mixer outputs reach the
+sampler on mix_p and mix_n, equal in length and layers. The four inner
+nets are labelled in the top cell, where the droop bench probes them.
+lo_p and lo_n come in from the top edge and the sampler clocks from the
+bottom edge, and no clock line runs over gm_stage. The block measures
+477.90 × 197.44 µm (94,358 µm²), against the 300 × 300 µm of the plan
+(`signoff/pending`), and `make fe-path-png` draws `doc/fe_path.png` from
+its GDS.
+
+| Port                           | Function                                 |
+|--------------------------------|------------------------------------------|
+| VDD, VSS                       | 1.8 V supply and ground                  |
+| inp, inn                       | Differential RF input, AC coupled outside |
+| lo_p, lo_n                     | Mixer clocks                             |
+| phi_a, phi_b, rst_a, rst_b     | Sampler clocks                           |
+| vcm                            | Sampler reset level and mixer p-well     |
+| outa_p, outa_n, outb_p, outb_n | Held sampler voltages                    |
+
 gm_stage is placed and routed by `layout/gm_stage.tcl` from the primitives
 above, at the sizes of `build/sizing/params.tcl`. The input pair, its legs,
 the tail, the weak loads, the gate resistors and the neutralization
@@ -223,6 +250,30 @@ of the same schematic is made with `tclsh xschem/deck.tcl sampler -as
 sampler_lo50 -options "-f_lo 50e6"`, and the [vars] entry sampler_deck of
 `signoff/mimga.toml` names the deck that the bench runs.
 
+The droop bench (`xschem/tb_droop.sch`, stimulus by
+`benches/droop_deck.tcl`, figures by `benches/droop_post.tcl`) runs the
+extracted fe_path on the same clock table with the RF input at rest. Every
+node of the sampler path starts at vcm from .ic in A's first reset, and the
+first period is discarded. An ideal
+pulse just after A's dump puts a full-scale differential charge on A's
+plates, raised by the decay that the path sizing expects, and the decay of
+A's level over its window gives τ and droop_pct = 1 − (τ/T)(1 − e^(−T/τ)).
+B then integrates a window with no input after the hand-over, and its held
+level, scaled to a full-scale A, is carry_lsb. iout_end_ratio is the slope
+of B's common mode at the top of its ramp over the slope 1.3 ns into its
+window, gap_v the highest gm_stage output from B's last LO period to the end
+of the next dump, and gap_margin_mv the collapse level of the corner less
+gap_v. After the transient two operating points hold the gm_stage outputs
+at the top of B's ramp, moved 10 mV apart each way, and rocs_ns is
+Ro = 2·Δv/Δ(iop − ion) times the least extracted plate. The deck parameter
+skew moves every clock edge by skew·t_skew, later for a rise, so 1 widens
+and −1 shrinks every gap (the rows with `at = {skew = [-1, 1]}`). Options
+of the deck (`-f_lo`, `-t_d`, `-read end|handover`, `-discard`,
+`-max_step`) make its variants, and its largest step is the one that
+`make droop-step` chose (`sizing/droop_step.txt`). `make droop-lo` runs the
+bench at 50, 100, 250 and 500 MHz at tt and ff_hot and the carry once with
+t_d = 0, outside CI.
+
 `MIMGA_CELL=pfet_pair MIMGA_PARAMS="fingers 8" magic -dnull -noconsole -rcfile
 $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl` builds a
 listed cell at other values while designing.
@@ -232,8 +283,8 @@ listed cell at other values while designing.
 | Folder   | Contents                                                      |
 |----------|---------------------------------------------------------------|
 | mimga/   | Magic Tcl cell generators                                     |
-| sizing/  | Sizing scripts of the stage and the path, their equations and the output-form study |
-| layout/  | Cell table, the Magic build script, the gm_stage floor plan and the mixer |
+| sizing/  | Sizing scripts of the stage and the path, their equations, the output-form study and the step studies |
+| layout/  | Cell table, the Magic build script, the floor plans of gm_stage, the mixer, the sampler and fe_path, and the picture script |
 | benches/ | Post scripts that read the testbenches' runs, the clock table |
 | xschem/  | Schematics, symbols, testbenches and the netlisting scripts   |
 | signoff/ | Sign-off configuration, the locked limits, the pending list   |
