@@ -259,7 +259,7 @@ pulse just after A's dump puts a full-scale differential charge on A's
 plates, raised by the decay that the path sizing expects, and the decay of
 A's level over its window gives τ and droop_pct = 1 − (τ/T)(1 − e^(−T/τ)).
 B then integrates a window with no input after the hand-over, and its held
-level, scaled to a full-scale A, is carry_lsb. iout_end_ratio is the slope
+level is carry_lsb, with A ending near the full-scale differential. iout_end_ratio is the slope
 of B's common mode at the top of its ramp over the slope 1.3 ns into its
 window, gap_v the highest gm_stage output from B's last LO period to the end
 of the next dump, and gap_margin_mv the collapse level of the corner less
